@@ -1,0 +1,30 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: sim test unit signoff pending table clean
+
+sim:
+	signoff sim signoff/driver.toml function --corner tt
+
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+table:
+	$(PYTHON) scripts/results_table.py build/signoff/driver/spec/values.csv \
+		--run "$(RUN)" > doc/results.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+* mahogany-driver sampled by the SAR ADC from power-up
+
+.include ../spice/mahogany_driver.spice
+.include fixture.spice
+
+* SUPPLY AND BIAS
+* The board supply ramps up with the driver powered down, and PD is
+* released 1 us after the ramp. The CPU draws its pulses all the time.
+vboard vdd_board 0 pwl(0 0 10u {vdd})
+xpackage vdd_board vdd_pin 0 package
+xcpu vdd_pin 0 cpu_load
+ibias vdd_board ibias_pin 10u
+vpd pd 0 pwl(0 0 10u {vdd} 11u {vdd} 11.001u 0)
+
+* INPUTS
+* One level each 1 us period from 15 us, a staircase that takes the
+* output from 1.4 V down to 0.4 V and back up.
+vin vin_source 0 pwl(0 0.9 15u 0.9 15.001u 0.65 16u 0.65 16.001u 0.775 17u 0.775 17.001u 0.9
++ 18u 0.9 18.001u 1.025 19u 1.025 19.001u 1.15 20u 1.15 20.001u 1.025 21u 1.025 21.001u 0.9
++ 22u 0.9 22.001u 0.775 23u 0.775 23.001u 0.65)
+rin vin_source vin_pin 50
+vref vref_source 0 0.9
+rref vref_source vref_pin 50
+
+xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
+
+* SAR ADC AT 1 MS/S
+* Each period tracks for 300 ns from the input edge, holds for 200 ns and
+* then resets the capacitor to 0.9 V until 100 ns before the next period.
+* The reset level rises with the supply, as the ADC's own reference would.
+vmid mid 0 pwl(0 0 10u 0.9)
+vtrack track 0 pulse(0 {vdd} 15u 1n 1n 299n 1u)
+vtrack_b track_b 0 pulse({vdd} 0 15u 1n 1n 299n 1u)
+vreset reset 0 pulse({vdd} 0 14.9u 1n 1n 599n 1u)
+vreset_b reset_b 0 pulse(0 {vdd} 14.9u 1n 1n 599n 1u)
+xsar vout sample mid track track_b reset reset_b vdd_pin 0 sar_sample
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin_pin) v(vref_pin) v(sample) v(track) v(reset)
+tran 1n 24u 14u
+wrdata function.txt v(vin_pin) v(vref_pin) v(sample) v(track) v(reset)
+.endc
+
+.end

@@ -1,0 +1,33 @@
+* mahogany-driver closed-loop gain
+
+.include ../spice/mahogany_driver.spice
+.include fixture.spice
+
+* SUPPLY AND BIAS
+vboard vdd_board 0 {vdd}
+xpackage vdd_board vdd_pin 0 package
+ibias vdd_board ibias_pin 10u
+vpd pd 0 0
+
+* INPUTS
+vin vin_source 0 0.9
+rin vin_source vin_pin 50
+vref vref_source 0 0.9
+rref vref_source vref_pin 50
+
+xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
+cload vout 0 2p
+
+* The gain limit is 1 %, so the solution must be far tighter than the
+* sign-off default.
+.option reltol=1e-6
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin_pin) v(vout)
+dc vin 0.65 1.15 0.5
+wrdata gain.txt v(vin_pin) v(vout)
+.endc
+
+.end

@@ -1,0 +1,284 @@
+import bisect
+import os
+import sys
+
+from waveform import MeasureError, column, main, read_table
+
+
+def load(folder, bench):
+    path = os.path.join(folder, f"{bench}.txt")
+    return read_table(path), path
+
+
+# WAVEFORM ARITHMETIC
+
+def check_time(time, path):
+    for index in range(1, len(time)):
+        if time[index] <= time[index - 1]:
+            raise MeasureError(f"{path}: time does not increase at row {index + 2}")
+
+
+def interpolate(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:.6g} s lies outside the data ({time[0]:.6g} to {time[-1]:.6g} s)")
+    index = bisect.bisect_right(time, at)
+    if index == len(time):
+        return values[-1]
+    before = index - 1
+    share = (at - time[before]) / (time[index] - time[before])
+    return values[before] + share * (values[index] - values[before])
+
+
+def average(time, values, start, stop):
+    if stop <= start:
+        raise MeasureError(f"empty window from {start:.6g} to {stop:.6g} s")
+    points = [(start, interpolate(time, values, start))]
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, stop)
+    points += [(time[index], values[index]) for index in range(first, last)]
+    points.append((stop, interpolate(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def crossings(time, values, level, direction):
+    """Interpolated times where values pass level, rising (+1) or falling (-1)."""
+    found = []
+    for index in range(len(time) - 1):
+        before = (values[index] - level) * direction
+        after = (values[index + 1] - level) * direction
+        if before < 0 <= after:
+            share = (level - values[index]) / (values[index + 1] - values[index])
+            found.append(time[index] + share * (time[index + 1] - time[index]))
+    return found
+
+
+# DC BENCHES
+
+def gain(folder):
+    table, path = load(folder, "gain")
+    vin = column(table, "v(vin_pin)", path)
+    vout = column(table, "v(vout)", path)
+    if len(vin) < 2:
+        raise MeasureError(f"{path}: one sweep point, two are needed")
+
+    span = vin[-1] - vin[0]
+    if abs(span) < 0.1:
+        raise MeasureError(f"{path}: input pin moved only {span:.3g} V")
+    return {"gain": (vout[-1] - vout[0]) / span}
+
+
+def offset(folder):
+    table, path = load(folder, "offset")
+    vin = column(table, "v(vin_pin)", path)[-1]
+    vref = column(table, "v(vref_pin)", path)[-1]
+    vout = column(table, "v(vout)", path)[-1]
+
+    # Referred to the non-inverting input with the ideal 20k and 40k divider,
+    # which also takes out the small difference between the VIN and VREF pins.
+    error = ((vout - vref) + 2 * (vin - vref)) / 3
+    return {"offset_mv": error * 1e3}
+
+
+# QUIESCENT CURRENT
+
+SUPPLY_WINDOW = (2e-6, 5e-6)
+SUPPLY_ALIVE = 0.05  # V, output against VREF
+
+
+def supply(folder):
+    table, path = load(folder, "supply")
+    time = column(table, "time", path)
+    board = column(table, "i(vboard)", path)
+    bias = column(table, "i(vbias_meter)", path)
+    vref = column(table, "v(vref_pin)", path)
+    vout = column(table, "v(vout)", path)
+    check_time(time, path)
+
+    start, stop = SUPPLY_WINDOW
+    if time[-1] < stop:
+        raise MeasureError(f"{path}: data end at {time[-1]:.6g} s, before the window ends")
+
+    # A dead bias draws little current, so the output must sit at VREF
+    # before the current counts.
+    difference = [out - ref for out, ref in zip(vout, vref)]
+    away = average(time, [abs(value) for value in difference], start, stop)
+    if away > SUPPLY_ALIVE:
+        raise MeasureError(f"{path}: output is {away * 1e3:.1f} mV from VREF, amplifier not working")
+
+    # The board source delivers current, so its branch current is negative.
+    total = -average(time, board, start, stop)
+    bias_current = average(time, bias, start, stop)
+    return {
+        "idd_ua": total * 1e6,
+        "bias_ua": bias_current * 1e6,
+        "vdd_pin_ua": (total - bias_current) * 1e6,
+    }
+
+
+# SETTLING
+
+SETTLE_BAND = 0.5e-3  # V, 0.1 % of the 0.5 V output step
+SETTLE_EDGES = 4
+SETTLE_STRETCH = 200e-9  # end of each hold that gives the final value
+SETTLE_GUARD = 5e-9  # hold ends this long before the next input edge
+EDGE_THRESHOLD = 0.05  # V on the input pin that marks an edge
+EDGE_LEVEL_DELAY = 20e-9  # after the threshold, where the new input level is read
+STEP_RATIO = (1.0, 3.0)  # output step over input step, as a magnitude
+
+
+def input_edges(time, vin):
+    """Input edges as (time of the 50 % point, level before, level after)."""
+    edges = []
+    level = vin[0]
+    index = 0
+    while index < len(time):
+        if abs(vin[index] - level) <= EDGE_THRESHOLD:
+            index += 1
+            continue
+        settled_at = time[index] + EDGE_LEVEL_DELAY
+        if settled_at > time[-1]:
+            raise MeasureError(f"input edge at {time[index]:.6g} s too close to the end of the data")
+        new_level = interpolate(time, vin, settled_at)
+        direction = 1 if new_level > level else -1
+        start = max(index - 1, 0)
+        stop = bisect.bisect_right(time, settled_at) + 1
+        middle = crossings(time[start:stop], vin[start:stop], (level + new_level) / 2, direction)
+        if not middle:
+            raise MeasureError(f"input edge at {time[index]:.6g} s has no 50 % point")
+        edges.append((middle[0], level, new_level))
+        level = new_level
+        index = bisect.bisect_right(time, settled_at)
+    return edges
+
+
+def settling_time(time, vout, edge, end, final):
+    """From the edge to the last exit from the band, or the whole hold if it never enters."""
+    first = bisect.bisect_right(time, edge)
+    last = bisect.bisect_right(time, end)
+    times = [edge] + time[first:last]
+    values = [interpolate(time, vout, edge)] + vout[first:last]
+
+    outside = [index for index, value in enumerate(values) if abs(value - final) > SETTLE_BAND]
+    if not outside:
+        return 0.0
+    index = outside[-1]
+    if index == len(values) - 1:
+        return end - edge
+
+    boundary = final + (SETTLE_BAND if values[index] > final else -SETTLE_BAND)
+    share = (boundary - values[index]) / (values[index + 1] - values[index])
+    return times[index] + share * (times[index + 1] - times[index]) - edge
+
+
+def settle(folder):
+    table, path = load(folder, "settle")
+    time = column(table, "time", path)
+    vin = column(table, "v(vin_pin)", path)
+    vout = column(table, "v(vout)", path)
+    check_time(time, path)
+
+    edges = input_edges(time, vin)
+    if len(edges) != SETTLE_EDGES:
+        raise MeasureError(f"{path}: {len(edges)} input edges, expected {SETTLE_EDGES}")
+
+    # Each hold ends a guard time before the next edge, the last one at the end of the data.
+    ends = [edge - SETTLE_GUARD for edge, _, _ in edges] + [time[-1]]
+    starts = [time[0]] + [edge for edge, _, _ in edges]
+    finals = []
+    for start, end in zip(starts, ends):
+        if end - start < SETTLE_STRETCH:
+            raise MeasureError(f"{path}: hold from {start:.6g} to {end:.6g} s is too short")
+        finals.append(average(time, vout, end - SETTLE_STRETCH, end))
+
+    figures = {}
+    for number, (edge, before, after) in enumerate(edges, start=1):
+        output_step = finals[number] - finals[number - 1]
+        input_step = after - before
+        ratio = -output_step / input_step
+        if not STEP_RATIO[0] <= ratio <= STEP_RATIO[1]:
+            raise MeasureError(
+                f"{path}: edge {number} at {edge:.6g} s, output step {output_step:.4g} V "
+                f"does not follow the input step {input_step:.4g} V"
+            )
+        seconds = settling_time(time, vout, edge, ends[number], finals[number])
+        figures[f"settling_edge{number}_ns"] = seconds * 1e9
+
+    worst = max(figures, key=figures.get)
+    return {
+        "settling_ns": figures[worst],
+        "settling_worst_edge": list(figures).index(worst) + 1,
+        **figures,
+    }
+
+
+# SAMPLED FUNCTION
+
+HOLD_MARGIN = 20e-9  # after the switch opens and before the reset closes
+MIN_SAMPLES = 5
+MIN_SPAN = 0.9  # V of expected output across the samples
+MIN_SWING = 0.5  # V on a clock
+
+
+def clock_edges(time, values, name, direction):
+    low, high = min(values), max(values)
+    if high - low < MIN_SWING:
+        raise MeasureError(f"{name} never switches (swing {high - low:.3g} V)")
+    return crossings(time, values, (low + high) / 2, direction)
+
+
+def function(folder):
+    table, path = load(folder, "function")
+    time = column(table, "time", path)
+    vin = column(table, "v(vin_pin)", path)
+    vref = column(table, "v(vref_pin)", path)
+    sample = column(table, "v(sample)", path)
+    track = column(table, "v(track)", path)
+    reset = column(table, "v(reset)", path)
+    check_time(time, path)
+
+    openings = clock_edges(time, track, "track", -1)
+    closings = clock_edges(time, track, "track", 1)
+    resets = clock_edges(time, reset, "reset", 1)
+    if len(openings) < MIN_SAMPLES:
+        raise MeasureError(f"{path}: {len(openings)} samples, at least {MIN_SAMPLES} are needed")
+
+    errors = []
+    expected_levels = []
+    for opened in openings:
+        following = [edge for edge in resets if edge > opened]
+        if not following:
+            raise MeasureError(f"{path}: no reset after the sample at {opened:.6g} s")
+        reset_at = following[0]
+        if any(opened < edge < reset_at for edge in closings):
+            raise MeasureError(f"{path}: switch closes again before the reset after {opened:.6g} s")
+
+        held = average(time, sample, opened + HOLD_MARGIN, reset_at - HOLD_MARGIN)
+        vin_pin = interpolate(time, vin, opened)
+        vref_pin = interpolate(time, vref, opened)
+        expected = vref_pin - 2 * (vin_pin - vref_pin)
+        expected_levels.append(expected)
+        errors.append(held - expected)
+
+    span = max(expected_levels) - min(expected_levels)
+    if span < MIN_SPAN:
+        raise MeasureError(f"{path}: samples span only {span:.3g} V of output")
+
+    figures = {f"error_sample{number}_mv": error * 1e3 for number, error in enumerate(errors, start=1)}
+    return {
+        "error_mv": max(abs(error) for error in errors) * 1e3,
+        "samples": len(errors),
+        **figures,
+    }
+
+
+MEASURES = {
+    "gain": gain,
+    "offset": offset,
+    "supply": supply,
+    "settle": settle,
+    "function": function,
+}
+
+if __name__ == "__main__":
+    sys.exit(main(MEASURES, sys.argv))

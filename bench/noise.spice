@@ -1,0 +1,31 @@
+* mahogany-driver output noise
+
+.include ../spice/mahogany_driver.spice
+.include fixture.spice
+
+* SUPPLY AND BIAS
+vboard vdd_board 0 {vdd}
+xpackage vdd_board vdd_pin 0 package
+ibias vdd_board ibias_pin 10u
+vpd pd 0 0
+
+* INPUTS
+vin vin_source 0 dc 0.9 ac 1
+rin vin_source vin_pin 50
+vref vref_source 0 0.9
+rref vref_source vref_pin 50
+
+xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
+cload vout 0 2p
+
+* The sweep runs past both ends of the 1 Hz to 10 MHz band, so the
+* integration never depends on where ngspice puts its last point.
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(vout) vin dec 50 0.5 20meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+
+.end

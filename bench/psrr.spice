@@ -1,0 +1,42 @@
+* mahogany-driver supply rejection
+
+.include ../spice/mahogany_driver.spice
+.include fixture.spice
+
+* SUPPLY AND BIAS
+* The ripple enters on the board side, so the package and the CPU's
+* decoupling shape what reaches the pin.
+vboard vdd_board 0 dc {vdd} ac 1
+xpackage vdd_board vdd_pin 0 package
+ibias vdd_board ibias_pin 10u
+vpd pd 0 0
+
+* INPUTS
+vin vin_source 0 0.9
+rin vin_source vin_pin 50
+vref vref_source 0 0.9
+rref vref_source vref_pin 50
+
+xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
+cload vout 0 2p
+
+* OUTPUT LEVELS
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd_pin) v(vout)
+
+alter vin dc = 1.15
+ac dec 50 100 10g
+wrdata psrr_0v4.txt v(vdd_pin) v(vout)
+
+alter vin dc = 0.9
+ac dec 50 100 10g
+wrdata psrr_0v9.txt v(vdd_pin) v(vout)
+
+alter vin dc = 0.65
+ac dec 50 100 10g
+wrdata psrr_1v4.txt v(vdd_pin) v(vout)
+.endc
+
+.end

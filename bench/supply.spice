@@ -1,0 +1,33 @@
+* mahogany-driver quiescent supply current
+
+.include ../spice/mahogany_driver.spice
+.include fixture.spice
+
+* SUPPLY AND BIAS
+* The board supply ramps up so that the amplifier starts as it would on
+* the board rather than from a solved operating point. The bias current
+* passes through its own ammeter and is part of the board current.
+vboard vdd_board 0 pwl(0 0 1u {vdd})
+xpackage vdd_board vdd_pin 0 package
+vbias_meter vdd_board bias_feed 0
+ibias bias_feed ibias_pin 10u
+vpd pd 0 0
+
+* INPUTS
+vin vin_source 0 0.9
+rin vin_source vin_pin 50
+vref vref_source 0 0.9
+rref vref_source vref_pin 50
+
+xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
+cload vout 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vboard) i(vbias_meter) v(vref_pin) v(vout)
+tran 2n 5u
+wrdata supply.txt i(vboard) i(vbias_meter) v(vref_pin) v(vout)
+.endc
+
+.end

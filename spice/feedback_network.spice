@@ -1,0 +1,23 @@
+.subckt feedback_network VIN INN VOUT Y VSS
+
+* R1, TWO UNITS
+* Equal 10 kohm units, so the ratio is set by count and the heads cancel.
+* At 2.85 um by 87 um the kit's unit mismatch gives a ratio sigma near
+* 0.12 %.
+xr1a VIN N1 VSS sky130_fd_pr__res_high_po_2p85 l=87
+xr1b N1 INN VSS sky130_fd_pr__res_high_po_2p85 l=87
+
+* R2, FOUR UNITS
+xr2a INN N2 VSS sky130_fd_pr__res_high_po_2p85 l=87
+xr2b N2 N3 VSS sky130_fd_pr__res_high_po_2p85 l=87
+xr2c N3 N4 VSS sky130_fd_pr__res_high_po_2p85 l=87
+xr2d N4 VOUT VSS sky130_fd_pr__res_high_po_2p85 l=87
+
+* COMPENSATION
+* Cc sets Q at a given natural frequency. 1.15 pF gives Q near 0.7 at
+* typical, so the fast cold corner stays under 1 dB of peaking.
+xcc VOUT Y sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* WIRE LOADS
+cw_inn INN VSS 10f
+.ends feedback_network

@@ -1,0 +1,25 @@
+.subckt input_stage VDD VSS INP INN X D VBN
+
+* PAIR
+* M1 and M2 set GBW = gm1/Cc near 27 MHz at typical, in weak inversion
+* (gm/Id near 20). A longer channel would raise A0, but the pair's
+* gate capacitance at the inverting input puts a pole in the feedback
+* path with R1 || R2, so 1.5 um is the most that keeps peaking under 1 dB.
+xm1 D INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 10 uA
+xm2 X INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 10 uA
+
+* MIRROR LOAD
+* X sits at VDD - VSG6, only 0.38 V below VDD at ff and 105 C, so the
+* mirror needs a low VSD sat (W/L 13). Its gate capacitance sets the
+* mirror pole near 50 MHz, which limits the area to 30 um2.
+xm3 D D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xm4 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* TAIL
+xm5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 uA, two bias units
+
+* WIRE LOADS
+cw_tail TAIL VSS 5f
+cw_d D VSS 10f
+cw_x X VSS 15f
+.ends input_stage

@@ -1,0 +1,9 @@
+.include bias_network.spice
+.include opamp.spice
+.include feedback_network.spice
+
+.subckt mahogany_driver VDD VSS VIN VREF VOUT IBIAS PD
+xbias VDD VSS IBIAS PD PDB VBN VBP VCB bias_network
+xamp VDD VSS VREF INN VOUT Y VBN VBP VCB PDB opamp
+xfeedback VIN INN VOUT Y VSS feedback_network
+.ends mahogany_driver

@@ -1,0 +1,391 @@
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure_time  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+BAND = 0.5e-3
+LN_1000 = math.log(0.5 / BAND)
+
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    with open(Path(folder) / f"{name}.txt", "w") as handle:
+        handle.write(" ".join(f"{column:<16}" for column in names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value: .12e}" for value in row) + "\n")
+
+
+def grid(start, stop, step):
+    count = round((stop - start) / step)
+    return [start + index * step for index in range(count + 1)]
+
+
+def ramp(time, start, duration, before, after):
+    if time <= start:
+        return before
+    if time >= start + duration:
+        return after
+    return before + (after - before) * (time - start) / duration
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.folder = self.scratch.name
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+
+# SETTLING
+
+EDGE_STARTS = [1e-6, 3.5e-6, 6e-6, 8.5e-6]
+INPUT_LEVELS = [0.9, 0.65, 0.9, 1.15, 0.9]
+
+
+def settle_waveforms(taus, delay=0.0, edge_time=1e-9, shapes=None, step=0.5e-9, gain=-2.0):
+    """Input steps as in the deck, output as first-order responses from each 50 % point."""
+    shapes = shapes or {}
+    time = grid(0, 11e-6, step)
+    midpoints = [start + edge_time / 2 for start in EDGE_STARTS]
+    finals = [0.9 + gain * (level - 0.9) for level in INPUT_LEVELS]
+    vin, vout = [], []
+    for now in time:
+        level = INPUT_LEVELS[0]
+        for number, start in enumerate(EDGE_STARTS):
+            level = ramp(now, start, edge_time, level, INPUT_LEVELS[number + 1])
+        vin.append(level)
+
+        value = finals[0]
+        for number, middle in enumerate(midpoints):
+            if now <= middle:
+                break
+            since = now - middle
+            shape = shapes.get(number + 1)
+            if shape:
+                value = shape(since, finals[number], finals[number + 1])
+            elif since <= delay:
+                value = finals[number]
+            else:
+                decay = math.exp(-(since - delay) / taus[number])
+                value = finals[number + 1] + (finals[number] - finals[number + 1]) * decay
+        vout.append(value)
+    return {"time": time, "v(vin_pin)": vin, "v(vout)": vout}
+
+
+class SettleTest(Folder):
+    def run_settle(self, columns):
+        write_table(self.folder, "settle", columns)
+        return measure_time.settle(self.folder)
+
+    def test_first_order_edges(self):
+        taus = [10e-9, 20e-9, 30e-9, 40e-9]
+        figures = self.run_settle(settle_waveforms(taus))
+        for number, tau in enumerate(taus, start=1):
+            self.assertAlmostEqual(figures[f"settling_edge{number}_ns"], tau * LN_1000 * 1e9, delta=0.05)
+        self.assertAlmostEqual(figures["settling_ns"], 40e-9 * LN_1000 * 1e9, delta=0.05)
+        self.assertEqual(figures["settling_worst_edge"], 4)
+
+    def test_worst_in_either_order(self):
+        taus = [10e-9, 20e-9, 30e-9, 40e-9]
+        forward = self.run_settle(settle_waveforms(taus))
+        backward = self.run_settle(settle_waveforms(taus[::-1]))
+        self.assertAlmostEqual(forward["settling_ns"], backward["settling_ns"], delta=0.01)
+        self.assertAlmostEqual(backward["settling_edge1_ns"], 40e-9 * LN_1000 * 1e9, delta=0.05)
+        self.assertEqual(backward["settling_worst_edge"], 1)
+
+    def test_rising_and_falling_output_kept_apart(self):
+        # Edges 1 and 4 raise the output, 2 and 3 lower it.
+        taus = [12e-9, 33e-9, 21e-9, 15e-9]
+        figures = self.run_settle(settle_waveforms(taus))
+        for number, tau in enumerate(taus, start=1):
+            self.assertAlmostEqual(figures[f"settling_edge{number}_ns"], tau * LN_1000 * 1e9, delta=0.05)
+
+    def test_timed_from_input_midpoint(self):
+        # A 10 ns input edge puts its 50 % point 5 ns after its start.
+        figures = self.run_settle(settle_waveforms([20e-9] * 4, delay=25e-9, edge_time=10e-9))
+        expected = (25e-9 + 20e-9 * LN_1000) * 1e9
+        for number in range(1, 5):
+            self.assertAlmostEqual(figures[f"settling_edge{number}_ns"], expected, delta=0.05)
+
+    def test_last_exit_from_band(self):
+        def bump(since, before, after):
+            # In the band from 50 ns, out again from 80 to 97.5 ns.
+            if since < 50e-9:
+                return before + (after - before) * since / 50e-9
+            peak = 2e-3 * (1 if after > before else -1)
+            if since < 80e-9:
+                return after
+            if since < 90e-9:
+                return after + peak * (since - 80e-9) / 10e-9
+            if since < 100e-9:
+                return after + peak * (100e-9 - since) / 10e-9
+            return after
+
+        figures = self.run_settle(settle_waveforms([10e-9] * 4, shapes={2: bump}))
+        self.assertAlmostEqual(figures["settling_edge2_ns"], 97.5, delta=0.01)
+        self.assertAlmostEqual(figures["settling_ns"], 97.5, delta=0.01)
+
+    def test_never_settled_reports_whole_hold(self):
+        def ripple(since, before, after):
+            return after + 2e-3 * math.sin(2 * math.pi * since / 100e-9)
+
+        figures = self.run_settle(settle_waveforms([10e-9] * 4, shapes={3: ripple}))
+        self.assertAlmostEqual(figures["settling_edge3_ns"], 2500 - 5, delta=0.01)
+        self.assertEqual(figures["settling_worst_edge"], 3)
+
+    def test_dead_output_fails(self):
+        columns = settle_waveforms([10e-9] * 4)
+        columns["v(vout)"] = [0.9] * len(columns["time"])
+        with self.assertRaises(MeasureError):
+            self.run_settle(columns)
+
+    def test_output_in_phase_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_settle(settle_waveforms([10e-9] * 4, gain=2.0))
+
+    def test_missing_edge_fails(self):
+        columns = settle_waveforms([10e-9] * 4)
+        stop = round(8e-6 / 0.5e-9)
+        columns = {name: values[:stop] for name, values in columns.items()}
+        with self.assertRaises(MeasureError):
+            self.run_settle(columns)
+
+    def test_missing_column_fails(self):
+        columns = settle_waveforms([10e-9] * 4)
+        del columns["v(vin_pin)"]
+        with self.assertRaises(MeasureError):
+            self.run_settle(columns)
+
+
+# DC BENCHES
+
+class GainTest(Folder):
+    def test_end_points(self):
+        vin = [0.6493, 1.1507]
+        vout = [0.9 - 2.013 * (level - 0.9) + 1e-3 for level in vin]
+        write_table(self.folder, "gain", {"v-sweep": [0.65, 1.15], "v(vin_pin)": vin, "v(vout)": vout})
+        self.assertAlmostEqual(measure_time.gain(self.folder)["gain"], -2.013, places=9)
+
+        write_table(self.folder, "gain", {"v-sweep": [1.15, 0.65], "v(vin_pin)": vin[::-1], "v(vout)": vout[::-1]})
+        self.assertAlmostEqual(measure_time.gain(self.folder)["gain"], -2.013, places=9)
+
+    def test_single_point_fails(self):
+        write_table(self.folder, "gain", {"v-sweep": [0.65], "v(vin_pin)": [0.65], "v(vout)": [1.4]})
+        with self.assertRaises(MeasureError):
+            measure_time.gain(self.folder)
+
+    def test_stuck_input_fails(self):
+        write_table(self.folder, "gain", {"v-sweep": [0.65, 1.15], "v(vin_pin)": [0.9, 0.9], "v(vout)": [1.4, 0.4]})
+        with self.assertRaises(MeasureError):
+            measure_time.gain(self.folder)
+
+    def test_missing_output_fails(self):
+        write_table(self.folder, "gain", {"v-sweep": [0.65, 1.15], "v(vin_pin)": [0.65, 1.15]})
+        with self.assertRaises(MeasureError):
+            measure_time.gain(self.folder)
+
+
+class OffsetTest(Folder):
+    def offset(self, vin, vref, vout):
+        write_table(self.folder, "offset", {"v-sweep": [0.9], "v(vin_pin)": [vin], "v(vref_pin)": [vref], "v(vout)": [vout]})
+        return measure_time.offset(self.folder)["offset_mv"]
+
+    def test_sign_follows_output(self):
+        self.assertAlmostEqual(self.offset(0.9, 0.9, 0.906), 2.0, places=9)
+        self.assertAlmostEqual(self.offset(0.9, 0.9, 0.894), -2.0, places=9)
+
+    def test_reference_taken_from_pin(self):
+        self.assertAlmostEqual(self.offset(0.9012, 0.9012, 0.9072), 2.0, places=9)
+
+    def test_input_pin_difference(self):
+        self.assertAlmostEqual(self.offset(0.9003, 0.9, 0.9), 0.2, places=9)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            measure_time.offset(self.folder)
+
+
+# QUIESCENT CURRENT
+
+class SupplyTest(Folder):
+    def columns(self, stop=5.2e-6, vout=0.9):
+        time = grid(0, stop, 7e-9)
+        board = []
+        for now in time:
+            if 0.9e-6 < now < 1.1e-6:
+                board.append(-5e-3)
+            else:
+                board.append(-100e-6 - 200e-6 * (now - 2e-6) / 3e-6)
+        return {
+            "time": time,
+            "i(vboard)": board,
+            "i(vbias_meter)": [10e-6] * len(time),
+            "v(vref_pin)": [0.9] * len(time),
+            "v(vout)": [vout] * len(time),
+        }
+
+    def test_window_average(self):
+        write_table(self.folder, "supply", self.columns())
+        figures = measure_time.supply(self.folder)
+        self.assertAlmostEqual(figures["idd_ua"], 200, places=6)
+        self.assertAlmostEqual(figures["bias_ua"], 10, places=6)
+        self.assertAlmostEqual(figures["vdd_pin_ua"], 190, places=6)
+
+    def test_short_run_fails(self):
+        write_table(self.folder, "supply", self.columns(stop=4e-6))
+        with self.assertRaises(MeasureError):
+            measure_time.supply(self.folder)
+
+    def test_dead_amplifier_fails(self):
+        write_table(self.folder, "supply", self.columns(vout=0.02))
+        with self.assertRaises(MeasureError):
+            measure_time.supply(self.folder)
+
+
+# SAMPLED FUNCTION
+
+FIRST_PERIOD = 15e-6
+PERIOD = 1e-6
+STAIRCASE = [0.65, 0.775, 0.9, 1.025, 1.15, 1.025, 0.9, 0.775, 0.65]
+
+
+def function_waveforms(errors, levels=STAIRCASE):
+    """SAR clocks as in the deck, and a capacitor that holds the ideal output plus a known error."""
+    time = grid(14e-6, FIRST_PERIOD + len(levels) * PERIOD, 1e-9)
+    columns = {name: [] for name in ("time", "v(vin_pin)", "v(vref_pin)", "v(sample)", "v(track)", "v(reset)")}
+    for now in time:
+        period = min(max(math.floor((now - FIRST_PERIOD) / PERIOD), -1), len(levels) - 1)
+        start = FIRST_PERIOD + period * PERIOD
+        since = now - start
+
+        level = 0.9 if period < 0 else levels[period]
+        previous = 0.9 if period < 1 else levels[period - 1]
+        vin = ramp(since, 0, 1e-9, previous, level) if period >= 0 else 0.9
+        vref = 0.9 + 2e3 * (now - FIRST_PERIOD)  # 2 mV/us, so the sampling instant matters
+        if period < 0:
+            track = 0.0
+        elif since < 300e-9:
+            track = ramp(since, 0, 1e-9, 0, 1.8)
+        else:
+            track = ramp(since, 300e-9, 1e-9, 1.8, 0)
+        if since >= 900e-9:
+            reset = ramp(since, 900e-9, 1e-9, 1.8, 0)
+        elif period < 0:
+            reset = 1.8
+        else:
+            reset = ramp(since, 500e-9, 1e-9, 0, 1.8)
+
+        if period < 0 or since > 900e-9:
+            sample = 0.9
+        else:
+            opened = min(since, 300.5e-9)
+            vref_then = 0.9 + 2e3 * (start + opened - FIRST_PERIOD)
+            target = vref_then - 2 * (level - vref_then) + errors[period]
+            sample = target + (0.9 - target) * math.exp(-opened / 5e-9)
+            if since > 500e-9:
+                sample = 0.9 + (sample - 0.9) * math.exp(-(since - 500e-9) / 5e-9)
+        for name, value in zip(columns, (now, vin, vref, sample, track, reset)):
+            columns[name].append(value)
+    return columns
+
+
+class FunctionTest(Folder):
+    ERRORS = [1.5e-3, -3.0e-3, 0.5e-3, 7.25e-3, -2.0e-3, 0.0, 4.0e-3, -6.5e-3, 1.0e-3]
+
+    def run_function(self, columns):
+        write_table(self.folder, "function", columns)
+        return measure_time.function(self.folder)
+
+    def test_known_errors(self):
+        figures = self.run_function(function_waveforms(self.ERRORS))
+        self.assertEqual(figures["samples"], 9)
+        self.assertAlmostEqual(figures["error_mv"], 7.25, delta=1e-6)
+        for number, error in enumerate(self.ERRORS, start=1):
+            self.assertAlmostEqual(figures[f"error_sample{number}_mv"], error * 1e3, delta=1e-6)
+
+    def test_worst_in_either_order(self):
+        forward = self.run_function(function_waveforms(self.ERRORS))
+        backward = self.run_function(function_waveforms(self.ERRORS[::-1]))
+        self.assertAlmostEqual(forward["error_mv"], backward["error_mv"], delta=1e-9)
+        self.assertAlmostEqual(backward["error_sample9_mv"], 1.5, delta=1e-6)
+
+    def test_negative_worst(self):
+        errors = [0.001, -0.009, 0.002, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+        figures = self.run_function(function_waveforms(errors))
+        self.assertAlmostEqual(figures["error_mv"], 9.0, delta=1e-6)
+
+    def test_too_few_samples_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_function(function_waveforms([0.0] * 4, levels=[0.65, 0.9, 1.15, 0.9]))
+
+    def test_narrow_staircase_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_function(function_waveforms([0.0] * 5, levels=[0.8, 0.85, 0.9, 0.95, 1.0]))
+
+    def test_no_reset_after_sample_fails(self):
+        columns = function_waveforms(self.ERRORS)
+        stop = round((23.4e-6 - 14e-6) / 1e-9)
+        columns = {name: values[:stop] for name, values in columns.items()}
+        with self.assertRaises(MeasureError):
+            self.run_function(columns)
+
+    def test_stopped_clock_fails(self):
+        columns = function_waveforms(self.ERRORS)
+        columns["v(reset)"] = [1.8] * len(columns["time"])
+        with self.assertRaises(MeasureError):
+            self.run_function(columns)
+
+
+# COMMAND LINE
+
+class CommandTest(Folder):
+    def run_script(self, *arguments):
+        return subprocess.run(
+            [sys.executable, str(ROOT / "bench" / "measure_time.py"), *arguments],
+            capture_output=True,
+            text=True,
+            cwd=ROOT,
+        )
+
+    def test_prints_figures(self):
+        write_table(self.folder, "gain", {"v-sweep": [0.65, 1.15], "v(vin_pin)": [0.65, 1.15], "v(vout)": [1.4, 0.4]})
+        result = self.run_script("gain", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.strip(), "gain = -2")
+
+    def test_missing_table_exits_nonzero(self):
+        result = self.run_script("settle", self.folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_garbled_table_exits_nonzero(self):
+        with open(Path(self.folder) / "function.txt", "w") as handle:
+            handle.write(" time v(vin_pin) v(vref_pin) v(sample) v(track) v(reset)\n")
+            handle.write(" 0.0 0.9 0.9 0.9 0.0\n")
+            handle.write(" 1e-9 0.9 0.9 nan 0.0 1.8\n")
+        result = self.run_script("function", self.folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_truncated_table_exits_nonzero(self):
+        with open(Path(self.folder) / "supply.txt", "w") as handle:
+            handle.write(" time i(vboard) i(vbias_meter) v(vref_pin) v(vout)\n")
+        result = self.run_script("supply", self.folder)
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_unknown_bench_exits_nonzero(self):
+        result = self.run_script("noise", self.folder)
+        self.assertNotEqual(result.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
