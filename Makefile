@@ -24,7 +24,7 @@ pending:
 
 table:
 	$(PYTHON) scripts/results_table.py build/signoff/driver/spec/values.csv \
-		--run "$(RUN)" > doc/results.md
+		--run "$(RUN)"
 
 clean:
 	rm -rf build
