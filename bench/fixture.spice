@@ -1,5 +1,3 @@
-* mahogany-driver bench fixture
-
 * PACKAGE
 * Shared VDD pin, board side to die side. The CPU's own decoupling sits
 * on the die side of the pin, with its series resistance.
@@ -9,6 +7,12 @@ lpkg  n1        VDD_PIN 2n
 cdec  VDD_PIN   n2      500p
 resr  n2        VSS     0.5
 .ends package
+
+* SIGNAL SOURCE
+* Output resistance of the board's driver of VIN, and of the VREF buffer
+.subckt source_50 SOURCE PIN
+rsource SOURCE PIN 50
+.ends source_50
 
 * CPU LOAD
 * Current pulses of the CPU's logic on the shared pin, 50 MHz clock,

@@ -18,9 +18,9 @@ vpd pd 0 pwl(0 0 10u {vdd} 11u {vdd} 11.001u 0)
 vin vin_source 0 pwl(0 0.9 15u 0.9 15.001u 0.65 16u 0.65 16.001u 0.775 17u 0.775 17.001u 0.9
 + 18u 0.9 18.001u 1.025 19u 1.025 19.001u 1.15 20u 1.15 20.001u 1.025 21u 1.025 21.001u 0.9
 + 22u 0.9 22.001u 0.775 23u 0.775 23.001u 0.65)
-rin vin_source vin_pin 50
+xsourcein vin_source vin_pin source_50
 vref vref_source 0 0.9
-rref vref_source vref_pin 50
+xsourceref vref_source vref_pin source_50
 
 xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
 

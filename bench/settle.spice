@@ -13,9 +13,9 @@ vpd pd 0 0
 * Input steps of 0.25 V with 1 ns edges every 2.5 us take the output from
 * 0.9 V to 1.4 V, back, to 0.4 V and back.
 vin vin_source 0 pwl(0 0.9 1u 0.9 1.001u 0.65 3.5u 0.65 3.501u 0.9 6u 0.9 6.001u 1.15 8.5u 1.15 8.501u 0.9)
-rin vin_source vin_pin 50
+xsourcein vin_source vin_pin source_50
 vref vref_source 0 0.9
-rref vref_source vref_pin 50
+xsourceref vref_source vref_pin source_50
 
 xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
 cload vout 0 2p

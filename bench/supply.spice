@@ -15,9 +15,9 @@ vpd pd 0 0
 
 * INPUTS
 vin vin_source 0 0.9
-rin vin_source vin_pin 50
+xsourcein vin_source vin_pin source_50
 vref vref_source 0 0.9
-rref vref_source vref_pin 50
+xsourceref vref_source vref_pin source_50
 
 xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
 cload vout 0 2p
