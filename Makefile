@@ -23,6 +23,7 @@ pending:
 	@cat signoff/pending
 
 table:
+	$(if $(RUN),,$(error set RUN to name the run, as in make table RUN="signoff run signoff/driver.toml"))
 	$(PYTHON) scripts/results_table.py build/signoff/driver/spec/values.csv \
 		--run "$(RUN)"
 
