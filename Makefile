@@ -1,17 +1,22 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test unit signoff pending table clean
+.PHONY: sim test unit layout signoff pending table clean
 
 sim:
 	signoff sim signoff/driver.toml function --corner tt
 
-test: unit
+test: unit layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
+
+# klayout.db lives in the EDA Python, not in the system one
+layout:
+	$(PYTHON_EXE) layout/core.py
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
