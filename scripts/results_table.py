@@ -8,7 +8,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-COLUMNS = ("row", "where", "value", "unit")
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+CROSSING_SUFFIX = "_crossings"  # a row of the crossings run that repeats a locked row at the crossing corners
 
 
 class TableError(Exception):
@@ -40,6 +41,8 @@ def read_rows(path):
             "statistic": entry.get("statistic", "worst"),
             "stretch": bool(entry.get("stretch", False)),
             "values": [],
+            "crossings": [],
+            "netlists": set(),
         }
     return rows
 
@@ -63,7 +66,16 @@ def limit_text(row):
 
 # VALUES
 
-def read_values(path, rows):
+def corner_of(where):
+    return re.split(r"[ ,]", where, maxsplit=1)[0]
+
+
+def read_values(path, rows, key="values", skip_corners=(), fold=False):
+    """Add each line of a values.csv to its row's list under key.
+
+    With fold, a line of a row NAME_crossings that the specification lacks
+    counts for NAME. Lines at a corner in skip_corners are left out.
+    """
     try:
         with open(path, newline="") as handle:
             header, *lines = list(csv.reader(handle)) or [[]]
@@ -79,7 +91,9 @@ def read_values(path, rows):
         place = f"{path}:{number}"
         if len(fields) != len(header):
             raise TableError(f"{place}: {len(fields)} fields, and the header has {len(header)}")
-        name, where, text, unit = (fields[index] for index in places)
+        name, where, text, unit, netlist = (fields[index] for index in places)
+        if fold and name not in rows and name.endswith(CROSSING_SUFFIX):
+            name = name[:-len(CROSSING_SUFFIX)]
         if name not in rows:
             raise TableError(f"{place}: row {name!r} is not in the specification")
         row = rows[name]
@@ -91,6 +105,8 @@ def read_values(path, rows):
             raise TableError(f"{place}: value {text!r} of row {name} is not finite")
         if unit != row["unit"]:
             raise TableError(f"{place}: row {name} is in {unit!r} here and in {row['unit']!r} in the specification")
+        if not netlist:
+            raise TableError(f"{place}: row {name} names no netlist")
 
         # A statistic row holds one value for each corner, not one for each sample.
         found = re.search(r", (\S+) of \d+ samples$", where)
@@ -98,40 +114,73 @@ def read_values(path, rows):
         if statistic != row["statistic"]:
             raise TableError(f"{place}: row {name} has statistic {row['statistic']} in the specification, "
                              f"but this line is {'a ' + statistic if found else 'a single run'} ({where})")
-        row["values"].append((value, where))
+        if corner_of(where) in skip_corners:
+            continue
+        row[key].append((value, where))
+        row["netlists"].add(netlist)
+
+
+def corners(rows):
+    return {corner_of(where) for row in rows.values() for _, where in row["values"]}
 
 
 # TABLE
 
-def worst(row):
-    return min(row["values"], key=lambda pair: (margin(row, pair[0]), pair[1], pair[0]))
+def worst(row, values):
+    return min(values, key=lambda pair: (margin(row, pair[0]), pair[1], pair[0]))
 
 
-def table_line(name, row):
+def worst_cells(row, values):
+    """Worst value with its unit, where it was found, and whether it is met."""
     unit = f" {row['unit']}" if row["unit"] else ""
-    numbers = [value for value, _ in row["values"]]
-    if not numbers:
-        cells = ["", "", "not measured"]
-    elif row["min"] is None and row["max"] is None:
-        cells = [f"{min(numbers):.5g} to {max(numbers):.5g}{unit}", "", "measured"]
+    if not values:
+        return "", "", None
+    if row["min"] is None and row["max"] is None:
+        numbers = [value for value, _ in values]
+        return f"{min(numbers):.5g} to {max(numbers):.5g}{unit}", "", True
+    value, where = worst(row, values)
+    return f"{value:.5g}{unit}", where, margin(row, value) >= 0
+
+
+def table_line(name, row, crossings):
+    value, where, met = worst_cells(row, row["values"])
+    cells = [name, limit_text(row), value, where]
+    if crossings:
+        cross_value, cross_where, cross_met = worst_cells(row, row["crossings"])
+        cells += [cross_value, cross_where]
     else:
-        value, where = worst(row)
-        cells = [f"{value:.5g}{unit}", where, "met" if margin(row, value) >= 0 else "missed"]
+        cross_met = None
+    if met is None and cross_met is None:
+        status = "not measured"
+    elif met is False:
+        status = "missed"
+    elif cross_met is False:
+        status = "missed at a crossing"
+    elif row["min"] is None and row["max"] is None:
+        status = "measured"
+    else:
+        status = "met"
     if row["stretch"]:
-        cells[2] += " (stretch)"
-    return "| " + " | ".join(cell.replace("|", r"\|") for cell in [name, limit_text(row), *cells]) + " |"
+        status += " (stretch)"
+    cells += [", ".join(sorted(row["netlists"])), status]
+    return "| " + " | ".join(cell.replace("|", r"\|") for cell in cells) + " |"
 
 
-def build(values_path, limits_path, run):
+def build(values_path, limits_path, run, crossings_path=None):
     rows = read_rows(limits_path)
     read_values(values_path, rows)
+    head = ["Row", "Limit", "Worst", "Corner"]
+    if crossings_path:
+        read_values(crossings_path, rows, key="crossings", skip_corners=corners(rows), fold=True)
+        head += ["Worst at the crossings", "Crossing"]
+    head += ["Netlist", "Status"]
     lines = [
         f"Results of {run}. The table is generated by scripts/results_table.py.",
         "",
-        "| Row | Limit | Worst | Corner | Status |",
-        "|---|---|---|---|---|",
+        "| " + " | ".join(head) + " |",
+        "|" + "---|" * len(head),
     ]
-    lines += [table_line(name, row) for name, row in rows.items()]
+    lines += [table_line(name, row, bool(crossings_path)) for name, row in rows.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -141,9 +190,10 @@ def main():
     parser.add_argument("--run", required=True, help="the run, as it is to be named above the table")
     parser.add_argument("--limits", default=ROOT / "signoff" / "driver.limits.toml", type=Path,
                         help="the TOML file that holds the [[spec]] rows")
+    parser.add_argument("--crossings", help="spec/values.csv of a run that adds corners, shown beside the first")
     args = parser.parse_args()
     try:
-        text = build(args.values, args.limits, args.run)
+        text = build(args.values, args.limits, args.run, args.crossings)
     except TableError as error:
         sys.exit(f"results_table.py: {error}")
     sys.stdout.write(text)

@@ -12,10 +12,12 @@ LIMITS = CASES / "limits_small.toml"
 RUN = "signoff run signoff/driver.toml, test case"
 
 
-def run_script(values, limits=LIMITS):
+def run_script(values, limits=LIMITS, crossings=None):
     command = [sys.executable, str(SCRIPT), str(values), "--run", RUN]
     if limits is not None:
         command += ["--limits", str(limits)]
+    if crossings is not None:
+        command += ["--crossings", str(crossings)]
     return subprocess.run(command, capture_output=True, text=True, timeout=60)
 
 
@@ -48,28 +50,28 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(list(self.rows), names)
 
     def test_lowest_value_for_min(self):
-        self.assertEqual(self.rows["bandwidth"], ("at least 8 MHz", "8.2 MHz", "ss_hot", "met"))
+        self.assertEqual(self.rows["bandwidth"], ("at least 8 MHz", "8.2 MHz", "ss_hot", "configured", "met"))
 
     def test_highest_value_for_max(self):
-        self.assertEqual(self.rows["settling"], ("at most 300 ns", "320.5 ns", "ss_hot", "missed"))
+        self.assertEqual(self.rows["settling"], ("at most 300 ns", "320.5 ns", "ss_hot", "configured", "missed"))
 
     def test_negative_max(self):
-        self.assertEqual(self.rows["output_low"], ("at most -1.7 V", "-1.62 V", "ss_hot", "missed"))
+        self.assertEqual(self.rows["output_low"], ("at most -1.7 V", "-1.62 V", "ss_hot", "configured", "missed"))
 
     def test_two_sided_nearest_edge(self):
-        self.assertEqual(self.rows["gain"], ("-2.02 to -1.98 V/V", "-2.0165 V/V", "ss_hot sample 2", "met"))
+        self.assertEqual(self.rows["gain"], ("-2.02 to -1.98 V/V", "-2.0165 V/V", "ss_hot sample 2", "configured", "met"))
 
     def test_two_sided_farthest_outside(self):
-        self.assertEqual(self.rows["common_mode"], ("0.85 to 0.95 V", "0.83 V", "tt", "missed"))
+        self.assertEqual(self.rows["common_mode"], ("0.85 to 0.95 V", "0.83 V", "tt", "configured", "missed"))
 
     def test_sigma_row(self):
-        self.assertEqual(self.rows["offset"], ("at most 4 mV", "3.42 mV", "ss_hot, sigma of 30 samples", "met"))
+        self.assertEqual(self.rows["offset"], ("at most 4 mV", "3.42 mV", "ss_hot, sigma of 30 samples", "configured", "met"))
 
     def test_stretch_row(self):
-        self.assertEqual(self.rows["noise"], ("at most 350 uVrms", "372 uVrms", "tt", "missed (stretch)"))
+        self.assertEqual(self.rows["noise"], ("at most 350 uVrms", "372 uVrms", "tt", "configured", "missed (stretch)"))
 
     def test_row_without_values(self):
-        self.assertEqual(self.rows["model_agreement"], ("at most 10 %", "", "", "not measured"))
+        self.assertEqual(self.rows["model_agreement"], ("at most 10 %", "", "", "", "not measured"))
 
 
 class RowOrder(unittest.TestCase):
@@ -84,7 +86,64 @@ class RowOrder(unittest.TestCase):
         for name in ("values_small.csv", "values_small_reversed.csv"):
             with self.subTest(name=name):
                 rows = table_rows(run_script(CASES / name).stdout)
-                self.assertEqual(rows["supply_current"], ("at most 300 uA", "250 uA", "ff_cold", "met"))
+                self.assertEqual(rows["supply_current"], ("at most 300 uA", "250 uA", "ff_cold", "configured", "met"))
+
+
+class Crossings(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.results = [run_script(CASES / "values_small.csv", crossings=CASES / name)
+                       for name in ("crossings_small.csv", "crossings_small_reversed.csv")]
+
+    def test_exit_status(self):
+        for result in self.results:
+            self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_order_of_lines_does_not_matter(self):
+        self.assertEqual(self.results[0].stdout, self.results[1].stdout)
+
+    def test_header(self):
+        self.assertIn("| Row | Limit | Worst | Corner | Worst at the crossings | Crossing | Netlist | Status |",
+                      self.results[0].stdout)
+
+    def test_lowest_crossing_beside_five_corners(self):
+        rows = table_rows(self.results[0].stdout)
+        self.assertEqual(rows["bandwidth"], ("at least 8 MHz", "8.2 MHz", "ss_hot", "7.9 MHz", "ff_1v62_hot_low",
+                                             "configured", "missed at a crossing"))
+
+    def test_highest_crossing_for_max(self):
+        rows = table_rows(self.results[0].stdout)
+        self.assertEqual(rows["settling"], ("at most 300 ns", "320.5 ns", "ss_hot", "140 ns", "ss_1v98_cold_high",
+                                            "configured", "missed"))
+
+    def test_crossing_row_counts_for_its_locked_row(self):
+        rows = table_rows(self.results[0].stdout)
+        self.assertEqual(rows["gain"], ("-2.02 to -1.98 V/V", "-2.0165 V/V", "ss_hot sample 2", "-1.9801 V/V",
+                                        "tt_high sample 2", "configured", "met"))
+
+    def test_five_corners_are_left_out_of_crossings(self):
+        # The crossings run repeats tt with a worse bandwidth than any crossing.
+        rows = table_rows(self.results[0].stdout)
+        self.assertNotIn("tt", rows["bandwidth"][4])
+        self.assertEqual(rows["offset"][3:5], ("", ""))
+
+    def test_garbled_crossings_fail(self):
+        result = run_script(CASES / "values_small.csv", crossings=CASES / "values_garbled.csv")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not a number", result.stderr)
+
+    def test_missing_crossings_fail(self):
+        result = run_script(CASES / "values_small.csv", crossings=CASES / "crossings_absent.csv")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("crossings_absent.csv", result.stderr)
+
+    def test_unknown_crossing_row_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = Path(folder) / "values.csv"
+            values.write_text("row,where,value,unit,netlist\nslew_crossings,tt_low,3,V/us,configured\n")
+            result = run_script(CASES / "values_small.csv", crossings=values)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("slew", result.stderr)
 
 
 class Failures(unittest.TestCase):
@@ -108,6 +167,12 @@ class Failures(unittest.TestCase):
 
     def test_empty_number(self):
         self.assertFails(run_script(CASES / "values_empty_value.csv"), "values_empty_value.csv:2", "not a number")
+
+    def test_empty_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = Path(folder) / "values.csv"
+            values.write_text("row,where,value,unit,netlist\nbandwidth,tt,9,MHz,\n")
+            self.assertFails(run_script(values), "names no netlist")
 
     def test_no_values(self):
         self.assertFails(run_script(CASES / "values_header_only.csv"), "no values")
@@ -139,7 +204,7 @@ class ProjectLimits(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         rows = table_rows(result.stdout)
         self.assertEqual(list(rows), [entry["name"] for entry in entries])
-        self.assertEqual(rows[first["name"]][2:], ("tt", "met"))
+        self.assertEqual(rows[first["name"]][2:], ("tt", "configured", "met"))
 
 
 if __name__ == "__main__":
