@@ -28,9 +28,9 @@ pending:
 	@cat signoff/pending
 
 table:
-	$(if $(RUN),,$(error set RUN to name the run, as in make table RUN="signoff run signoff/driver.toml"))
+	$(if $(RUN),,$(error set RUN to name the runs, as in make table RUN="signoff run signoff/driver.toml and signoff/crossings.toml"))
 	$(PYTHON) scripts/results_table.py build/signoff/driver/spec/values.csv \
-		--run "$(RUN)"
+		--crossings build/signoff/crossings/spec/values.csv --run "$(RUN)"
 
 clean:
 	rm -rf build
