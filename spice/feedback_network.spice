@@ -17,7 +17,4 @@ xr2d N4 VOUT VSS sky130_fd_pr__res_high_po_2p85 l=87
 * Cc sets Q at a given natural frequency. 1.15 pF gives Q near 0.7 at
 * typical, so the fast cold corner stays under 1 dB of peaking.
 xcc VOUT Y sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-
-* WIRE LOADS
-cw_inn INN VSS 10f
 .ends feedback_network
