@@ -88,7 +88,7 @@ def cuts(cell, layer, left, bottom, right, top, size=None, space=None):
 def read_sizes(path):
     """{instance: {"model": name, parameter: value}} of a SPICE file and the files it includes."""
     text = open(path).read()
-    text = re.sub(r"\n\+", " ", text)
+    text = re.sub(r"\n\s*\+", " ", text)
     sizes = {}
     for line in text.splitlines():
         line = line.split("$")[0].split(";")[0].strip()
@@ -237,7 +237,7 @@ def draw_feedback_network(layout):
     box(cell, "met2", middle - 0.5, exit_bottom, middle + 0.5, vin[3])
 
     # COMPENSATION CAPACITOR
-    # The VOUT stack's metal3 keeps 1.34 um from capm (capm.11 in Magic's rules).
+    # The VOUT stack's metal3 stays at least 1.34 um from capm (capm.11 in Magic's rules).
     cap = sizes["xcc"]
     vout = head_band(column("xr2d"), width, top, "bottom", 0)
     via_stack(cell, ["via"], *vout)
