@@ -3,7 +3,7 @@
 * R1, TWO UNITS
 * Equal 10 kohm units, so the ratio is set by count and the heads cancel.
 * At 2.85 um by 87 um the kit's unit mismatch gives a ratio sigma near
-* 0.12 %.
+* 0.22 % (400 Monte Carlo samples of the four-to-two ratio).
 xr1a VIN N1 VSS sky130_fd_pr__res_high_po_2p85 l=87
 xr1b N1 INN VSS sky130_fd_pr__res_high_po_2p85 l=87
 
