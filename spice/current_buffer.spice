@@ -17,7 +17,4 @@ xm11 D VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=6 nf=16 ad=27.84 as=31.32
 xm12 D VCB YR VSS sky130_fd_pr__nfet_01v8 w=8 l=1.2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xm13 YR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* WIRE LOADS
-cw_y Y VSS 10f
-cw_yr YR VSS 5f
 .ends current_buffer

@@ -18,8 +18,4 @@ xm4 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 nf=4 ad=2.9 as=4.35 pd=21
 * TAIL
 xm5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 uA, two bias units
 
-* WIRE LOADS
-cw_tail TAIL VSS 5f
-cw_d D VSS 10f
-cw_x X VSS 15f
 .ends input_stage

@@ -14,6 +14,4 @@ xm7 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=4 nf=12 ad=6.96 as=8.12 pd=51
 * Holds X at VDD, so M6 stays off while the mirrors are cut
 xm6off X PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-cw_out OUT VSS 30f
 .ends second_stage

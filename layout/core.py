@@ -1,0 +1,417 @@
+import pathlib
+import re
+
+import klayout.db as db
+
+# LAYERS
+
+LAYER = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon1": (66, 44),
+    "npc": (95, 20),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
+    "rpm": (86, 20),
+    "urpm": (79, 20),
+    "poly_resistor": (66, 13),
+    "met1_label": (68, 5),
+    "met2_label": (69, 5),
+    "met3_label": (70, 5),
+    "met4_label": (71, 5),
+}
+
+# PRIMITIVES
+
+GRID = 0.005
+
+# cut: (size, space)
+CUT = {
+    "licon1": (0.17, 0.17),
+    "mcon": (0.17, 0.19),
+    "via": (0.15, 0.17),
+    "via2": (0.20, 0.20),
+    "via3": (0.20, 0.20),
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def layer_index(cell, layer):
+    return cell.layout().layer(*LAYER[layer])
+
+
+def box(cell, layer, left, bottom, right, top):
+    cell.shapes(layer_index(cell, layer)).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+
+
+def label(cell, layer, x, y, text):
+    cell.shapes(layer_index(cell, layer)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def cuts(cell, layer, left, bottom, right, top):
+    """Fill the rectangle in which cuts may lie with as many as fit, centred. Returns the span of the array."""
+    size, space = CUT[layer]
+    columns = int((right - left + space) / (size + space) + 1e-6)
+    rows = int((top - bottom + space) / (size + space) + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {layer} fits in ({left:.3f}, {bottom:.3f}, {right:.3f}, {top:.3f})")
+    width = columns * size + (columns - 1) * space
+    height = rows * size + (rows - 1) * space
+    x0 = left + int((right - left - width) / 2 / GRID + 1e-6) * GRID
+    y0 = bottom + int((top - bottom - height) / 2 / GRID + 1e-6) * GRID
+    for column in range(columns):
+        for row in range(rows):
+            x = x0 + column * (size + space)
+            y = y0 + row * (size + space)
+            box(cell, layer, x, y, x + size, y + size)
+    return snap(x0), snap(y0), snap(x0 + width), snap(y0 + height)
+
+
+def read_sizes(path):
+    """{instance: {"model": name, parameter: value}} of a netlist and of the files that it includes."""
+    path = pathlib.Path(path)
+    sizes = {}
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0]
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".include":
+            sizes |= read_sizes(path.parent / words[1].strip("'\""))
+        elif not words[0].startswith("."):
+            values = {key.lower(): float(value) for key, value in re.findall(r"(\w+)=([-+]?[\d.]+(?:e[-+]?\d+)?)(?!\S)", line, re.I)}
+            model = next((word for word in words if word.startswith("sky130_")), "")
+            sizes[words[0].lower()] = {"model": model.removeprefix("sky130_fd_pr__"), **values}
+    return sizes
+
+
+# OPAMP
+
+# Connections of each device: drain, gate, source
+TERMINALS = {
+    "xm1": ("D", "INN", "TAIL"),
+    "xm2": ("X", "INP", "TAIL"),
+    "xm3": ("D", "D", "VDD"),
+    "xm4": ("X", "D", "VDD"),
+    "xm5": ("TAIL", "VBN", "VSS"),
+    "xm6": ("OUT", "X", "VDD"),
+    "xm6off": ("X", "PDB", "VDD"),
+    "xm7": ("OUT", "VBN", "VSS"),
+    "xm8": ("X", "VBP", "VDD"),
+    "xm9": ("X", "VCB", "Y"),
+    "xm10": ("Y", "VBN", "VSS"),
+    "xm11": ("D", "VBP", "VDD"),
+    "xm12": ("D", "VCB", "YR"),
+    "xm13": ("YR", "VBN", "VSS"),
+}
+DUMMY = "-"  # a finger with every terminal on the rail
+
+SD = 0.29  # diffusion between gates, and at the ends
+PAD = 0.25  # diffusion to poly contact (licon.14 with psdm.5a)
+STRIP = 0.26  # metal1 over a contact column
+BUS = 0.30  # metal2 bus width
+TRACK = 0.60  # bus pitch
+COLUMN = 0.40  # metal3 column width
+RAIL = 0.60  # metal1 over a tap row
+TAP = 0.41  # tap row height
+RING = 0.30  # tap ring column centre from the cell's left edge
+MARGIN = 1.30  # ring column centre to the nearest diffusion
+GAP = 0.60  # between islands of one kind
+VT_GAP = 1.00  # between low-Vt and standard islands
+SUPPLY_GAP = 1.20  # VSS rail to VDD rail at the well edge
+
+
+def pattern(unit, first, second, count):
+    """Each device count times, in the order of unit (A for first, B for second) repeated."""
+    fingers = [first if letter == "A" else second for letter in unit * (2 * count // len(unit) + 1)][:2 * count]
+    if fingers.count(first) != count or fingers.count(second) != count:
+        raise ValueError(f"{unit} can't hold {count} fingers of {first} and {second}")
+    return fingers
+
+
+def nodes_of(fingers, start, rail):
+    """The net of each diffusion strip, from start at the left; every finger must share a strip with its neighbour."""
+    nodes = [start]
+    for name in fingers:
+        drain, _, source = (rail, rail, rail) if name == DUMMY else TERMINALS[name]
+        if nodes[-1] not in (drain, source):
+            raise ValueError(f"{name} does not reach {nodes[-1]}")
+        nodes.append(source if nodes[-1] == drain else drain)
+    return nodes
+
+
+def island(sizes, fingers, start, like=None):
+    """One diffusion: its fingers, strips and size, before it is placed."""
+    names = {name for name in fingers if name != DUMMY} or {like}
+    found = {(sizes[name]["model"], sizes[name]["w"] / sizes[name]["nf"], sizes[name]["l"]) for name in names}
+    if len(found) != 1:
+        raise ValueError(f"fingers of one diffusion differ in model or size: {sorted(names)}")
+    model, width, length = found.pop()
+    return {"fingers": fingers, "start": start, "model": model, "w": snap(width), "l": snap(length),
+            "width": snap(2 * SD + len(fingers) * length + (len(fingers) - 1) * SD)}
+
+
+def place(islands, gaps, centre):
+    """Lay islands left to right with the gaps between them, centred on centre."""
+    total = sum(one["width"] for one in islands) + sum(gaps)
+    x = snap(centre - total / 2)
+    for index, one in enumerate(islands):
+        one["left"] = x
+        x = snap(x + one["width"] + (gaps[index] if index < len(gaps) else 0))
+    return islands
+
+
+def geometry(one, rail):
+    """Centres of the strips and gates of a placed island, with their nets."""
+    nodes = nodes_of(one["fingers"], one["start"], rail)
+    pitch = one["l"] + SD
+    strips = [(snap(one["left"] + SD / 2 + index * pitch), net) for index, net in enumerate(nodes)]
+    gates = []
+    for index, name in enumerate(one["fingers"]):
+        net = rail if name == DUMMY else TERMINALS[name][1]
+        gates.append((snap(one["left"] + SD + index * pitch + one["l"] / 2), net))
+    return strips, gates
+
+
+def tracks(spans):
+    """First fit of the buses {net: (left, right)} on tracks: {net: index}."""
+    ends, found = [], {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if left > end + 1.0:
+                ends[index], found[net] = right, index
+                break
+        else:
+            found[net] = len(ends)
+            ends.append(right)
+    return found
+
+
+def transistors(cell, one, bottom, kind):
+    """Diffusion, gates with their contacts, and the contacted strips of one island."""
+    left, width, length, w = one["left"], one["width"], one["l"], one["w"]
+    pitch = length + SD
+    box(cell, "diff", left, bottom, left + width, bottom + w)
+
+    # gates and their contacts
+    for index in range(len(one["fingers"])):
+        x = left + SD + index * pitch
+        spread = max(0.0, (0.33 - length) / 2)
+        inset = 0.08 if spread else 0.05
+        box(cell, "poly", x, bottom - 0.2, x + length, bottom + w + 0.13)
+        box(cell, "poly", x - spread, bottom - PAD - 0.25, x + length + spread, bottom - 0.2)
+        span = cuts(cell, "licon1", x - spread + inset, bottom - PAD - 0.17, x + length + spread - inset, bottom - PAD)
+        box(cell, "li1", span[0] - 0.08, bottom - PAD - 0.2, span[2] + 0.08, bottom - PAD + 0.03)
+        span = cuts(cell, "mcon", span[0] - 0.08 + 0.06, bottom - PAD - 0.17, span[2] + 0.08 - 0.06, bottom - PAD)
+        box(cell, "met1", span[0] - 0.06, bottom - PAD - 0.2, span[2] + 0.06, bottom - PAD + 0.03)
+    box(cell, "npc", left, bottom - PAD - 0.27, left + width, bottom - PAD + 0.1)
+
+    # contacted strips
+    for index in range(len(one["fingers"]) + 1):
+        x = left + SD / 2 + index * pitch
+        span = cuts(cell, "licon1", x - 0.085, bottom + 0.06, x + 0.085, bottom + w - 0.06)
+        box(cell, "li1", x - 0.085, span[1] - 0.08, x + 0.085, span[3] + 0.08)
+        cuts(cell, "mcon", x - 0.085, span[1], x + 0.085, span[3])
+
+    implant = "nsdm" if kind == "n" else "psdm"
+    return implant
+
+
+def draw_row(cell, sizes, islands, kind, rail_below, columns, buses):
+    """One row of islands between two tap rows, with its buses. Returns the centre of the tap row above.
+
+    Drain and source strips rise to buses above the row, gates fall to buses below it, and the strips and gates
+    of the rail run on to the tap rows. buses collects {net: [(bus centre y, left end)]}.
+    """
+    rail = "VSS" if kind == "n" else "VDD"
+    above, below = {}, {}
+    shapes = []
+    for one in islands:
+        strips, gates = geometry(one, rail)
+        shapes.append((one, strips, gates))
+        for side, points in ((above, strips), (below, gates)):
+            for x, net in points:
+                if net != rail:
+                    low, high = side.get(net, (x, x))
+                    side[net] = (min(low, x), max(high, x))
+    for side in (above, below):
+        for net, (low, high) in side.items():
+            if net in columns:
+                side[net] = (min(low, columns[net]), max(high, columns[net]))
+    above_tracks, below_tracks = tracks(above), tracks(below)
+
+    # heights
+    first_below = rail_below + 0.65
+    bottom = snap(first_below + max(len(set(below_tracks.values())) - 1, 0) * TRACK + 0.8)
+    top = snap(bottom + max(one["w"] for one in islands))
+    first_above = snap(top + 0.6)
+    rail_above = snap(first_above + max(len(set(above_tracks.values())) - 1, 0) * TRACK + 0.65)
+    below_y = {net: snap(first_below + (max(below_tracks.values()) - index) * TRACK) for net, index in below_tracks.items()}
+    above_y = {net: snap(first_above + index * TRACK) for net, index in above_tracks.items()}
+
+    # devices and their strips
+    for one, strips, gates in shapes:
+        transistors(cell, one, bottom, kind)
+        for x, net in strips:
+            end = rail_above if net == rail else above_y[net] + 0.16
+            box(cell, "met1", x - STRIP / 2, bottom, x + STRIP / 2, end)
+            if net != rail:
+                box(cell, "via", x - 0.075, above_y[net] - 0.075, x + 0.075, above_y[net] + 0.075)
+        for centre, net in gates:
+            end = rail_below if net == rail else below_y[net] - 0.16
+            box(cell, "met1", centre - STRIP / 2, end, centre + STRIP / 2, bottom - PAD)
+            if net != rail:
+                box(cell, "via", centre - 0.075, below_y[net] - 0.075, centre + 0.075, below_y[net] + 0.075)
+
+    # buses
+    for side, heights in ((above, above_y), (below, below_y)):
+        for net, (low, high) in side.items():
+            y = heights[net]
+            box(cell, "met2", low - 0.25, y - BUS / 2, high + 0.25, y + BUS / 2)
+            buses.setdefault(net, []).append((y, low))
+
+    # implants and threshold
+    lefts = [one["left"] for one in islands]
+    rights = [one["left"] + one["width"] for one in islands]
+    box(cell, "nsdm" if kind == "n" else "psdm", min(lefts) - 0.125, bottom - 0.125, max(rights) + 0.125, top + 0.125)
+    groups = []
+    for index, one in enumerate(islands):
+        if one["model"].endswith("_lvt"):
+            if groups and groups[-1][-1] is islands[index - 1]:
+                groups[-1].append(one)
+            else:
+                groups.append([one])
+    for group in groups:
+        box(cell, "lvtn", group[0]["left"] - 0.18, bottom - 0.18, group[-1]["left"] + group[-1]["width"] + 0.18,
+            bottom + max(one["w"] for one in group) + 0.18)
+    return rail_above
+
+
+def tap_row(cell, kind, y, left, right):
+    box(cell, "tap", left, y - TAP / 2, right, y + TAP / 2)
+    box(cell, "psdm" if kind == "n" else "nsdm", left - 0.125, y - TAP / 2 - 0.125, right + 0.125, y + TAP / 2 + 0.125)
+    cuts(cell, "licon1", left + 0.12, y - 0.085, right - 0.12, y + 0.085)
+    box(cell, "li1", left + 0.04, y - 0.085, right - 0.04, y + 0.085)
+    cuts(cell, "mcon", left + 0.1, y - 0.085, right - 0.1, y + 0.085)
+    box(cell, "met1", left, y - RAIL / 2, right, y + RAIL / 2)
+
+
+def tap_column(cell, kind, x, rails):
+    """A tap column that joins the tap rows at the heights in rails."""
+    box(cell, "tap", x - TAP / 2, rails[0], x + TAP / 2, rails[-1])
+    box(cell, "psdm" if kind == "n" else "nsdm", x - TAP / 2 - 0.125, rails[0], x + TAP / 2 + 0.125, rails[-1])
+    box(cell, "met1", x - RAIL / 2, rails[0], x + RAIL / 2, rails[-1])
+    for low, high in zip(rails, rails[1:]):
+        cuts(cell, "licon1", x - 0.085, low + 0.45, x + 0.085, high - 0.45)
+        box(cell, "li1", x - 0.085, low, x + 0.085, high)
+        cuts(cell, "mcon", x - 0.085, low + 0.45, x + 0.085, high - 0.45)
+
+
+def draw_opamp(layout):
+    cell = layout.create_cell("opamp")
+    sizes = read_sizes("spice/opamp.spice")
+
+    def fingers(name):
+        return int(sizes[name]["nf"])
+
+    # floorplan, rows from the bottom
+    sinks = [island(sizes, ["xm7"] * fingers("xm7"), "VSS")]
+    buffer_sinks = [island(sizes, pattern("ABBA", "xm13", "xm10", fingers("xm10")), "YR")]
+    pair = island(sizes, pattern("ABBA", "xm1", "xm2", fingers("xm1")), "D")
+    first_stage = [island(sizes, ["xm5"] * fingers("xm5"), "VSS"),
+                   island(sizes, [DUMMY], "VSS", like="xm1"), pair, island(sizes, [DUMMY], "VSS", like="xm1"),
+                   island(sizes, ["xm9"] * fingers("xm9"), "Y"), island(sizes, ["xm12"] * fingers("xm12"), "YR")]
+    mirror = island(sizes, [DUMMY] + pattern("AABBBBAA", "xm3", "xm4", fingers("xm3")) + [DUMMY], "VDD")
+    loads = [mirror, island(sizes, ["xm6off"], "VDD")]
+    driver = [island(sizes, ["xm6"] * fingers("xm6"), "VDD")]
+    source_rows = 4
+    if fingers("xm8") % source_rows:
+        raise ValueError(f"xm8 and xm11 must fold into {source_rows} equal rows")
+    sources = [[island(sizes, pattern("AABBBBAA", "xm11", "xm8", fingers("xm8") // source_rows), "VDD")]
+               for _ in range(source_rows)]
+
+    rows = [("n", sinks, [GAP]), ("n", buffer_sinks, []), ("n", first_stage, [VT_GAP, GAP, GAP, VT_GAP, GAP]),
+            ("p", loads, [VT_GAP]), ("p", driver, [])] + [("p", one, []) for one in sources]
+    inner = max(sum(one["width"] for one in islands) + sum(gaps) for _, islands, gaps in rows)
+    right = snap(2 * RING + 2 * MARGIN + inner)
+    centre = right / 2
+    for _, islands, gaps in rows:
+        place(islands, gaps, centre)
+
+    # metal3 columns between rows
+    pair_centre = pair["left"] + pair["width"] / 2
+    edge = RING + MARGIN
+    columns = {
+        "OUT": snap(edge + 0.5),
+        "VBP": snap(edge + 2.0),
+        "VBN": snap(edge + 3.5),
+        "X": snap(pair_centre - 0.8),
+        "D": snap(pair_centre + 0.8),
+        "Y": snap(first_stage[4]["left"] + first_stage[4]["width"] / 2),
+        "YR": snap(first_stage[5]["left"] + first_stage[5]["width"] / 2),
+    }
+
+    # rows and tap rows
+    buses = {}
+    y = 0.0
+    rails = {"n": [y], "p": []}
+    for index, (kind, islands, _) in enumerate(rows):
+        if kind == "p" and not rails["p"]:
+            y = snap(y + SUPPLY_GAP)
+            rails["p"].append(y)
+        y = draw_row(cell, sizes, islands, kind, y, columns, buses)
+        rails[kind].append(y)
+    for kind, heights in rails.items():
+        for height in heights:
+            tap_row(cell, kind, height, 0.0, right)
+        for x in (RING, right - RING):
+            tap_column(cell, kind, x, heights)
+    box(cell, "nwell", -0.3, rails["p"][0] - TAP / 2 - 0.3, right + 0.3, rails["p"][-1] + TAP / 2 + 0.3)
+
+    for net, x in columns.items():
+        heights = sorted(y for y, _ in buses[net])
+        box(cell, "met3", x - COLUMN / 2, heights[0] - 0.2, x + COLUMN / 2, heights[-1] + 0.2)
+        for height in heights:
+            box(cell, "via2", x - 0.1, height - 0.1, x + 0.1, height + 0.1)
+
+    # ports
+    label(cell, "met1_label", right / 2, rails["p"][-1], "VDD")
+    label(cell, "met1_label", right / 2, rails["n"][0], "VSS")
+    for net in ("OUT", "Y", "VBN", "VBP"):
+        label(cell, "met3_label", columns[net], buses[net][0][0], net)
+    for net in ("INP", "INN", "VCB", "PDB"):
+        y, x = buses[net][0]
+        label(cell, "met2_label", x, y, net)
+    return cell
+
+
+# MAIN
+
+def write(draw, name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    folder = pathlib.Path("build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / f"{name}.gds"))
+
+
+if __name__ == "__main__":
+    write(draw_opamp, "opamp")
