@@ -137,6 +137,11 @@ GAP = 0.60  # between islands of one kind
 VT_GAP = 1.00  # between low-Vt and standard islands
 SUPPLY_GAP = 1.20  # VSS rail to VDD rail at the well edge
 
+# The drains on X and D are contacted only near their buses, which keeps their
+# contacts and strips away from most of the gate edge beside them.
+QUIET = ("X", "D")
+QUIET_CONTACT = 1.5
+
 
 def pattern(unit, first, second, count):
     """Each device count times, in the order of unit (A for first, B for second) repeated."""
@@ -201,10 +206,16 @@ def tracks(spans):
         else:
             found[net] = len(ends)
             ends.append(right)
+
+    # X swings far more than D, so their coupling acts on D many times over.
+    # Two buses of theirs in one channel are kept a track apart.
+    if {"X", "D"} <= found.keys() and abs(found["X"] - found["D"]) == 1:
+        gap = max(found["X"], found["D"])
+        found = {net: index + (index >= gap) for net, index in found.items()}
     return found
 
 
-def transistors(cell, one, bottom, kind):
+def transistors(cell, one, strips, bottom):
     """Diffusion, gates with their contacts, and the contacted strips of one island."""
     left, width, length, w = one["left"], one["width"], one["l"], one["w"]
     pitch = length + SD
@@ -224,14 +235,16 @@ def transistors(cell, one, bottom, kind):
     box(cell, "npc", left, bottom - PAD - 0.27, left + width, bottom - PAD + 0.1)
 
     # contacted strips
-    for index in range(len(one["fingers"]) + 1):
-        x = left + SD / 2 + index * pitch
-        span = cuts(cell, "licon1", x - 0.085, bottom + 0.06, x + 0.085, bottom + w - 0.06)
+    starts = []
+    for x, net in strips:
+        low = bottom + 0.06
+        if net in QUIET:
+            low = max(low, bottom + w - 0.06 - QUIET_CONTACT)
+        span = cuts(cell, "licon1", x - 0.085, low, x + 0.085, bottom + w - 0.06)
         box(cell, "li1", x - 0.085, span[1] - 0.08, x + 0.085, span[3] + 0.08)
-        cuts(cell, "mcon", x - 0.085, span[1], x + 0.085, span[3])
-
-    implant = "nsdm" if kind == "n" else "psdm"
-    return implant
+        span = cuts(cell, "mcon", x - 0.085, span[1], x + 0.085, span[3])
+        starts.append(min(span[1] - 0.06, low))
+    return starts
 
 
 def draw_row(cell, sizes, islands, kind, rail_below, columns, buses):
@@ -259,19 +272,19 @@ def draw_row(cell, sizes, islands, kind, rail_below, columns, buses):
 
     # heights
     first_below = rail_below + 0.65
-    bottom = snap(first_below + max(len(set(below_tracks.values())) - 1, 0) * TRACK + 0.8)
+    bottom = snap(first_below + max(below_tracks.values()) * TRACK + 0.8)
     top = snap(bottom + max(one["w"] for one in islands))
     first_above = snap(top + 0.6)
-    rail_above = snap(first_above + max(len(set(above_tracks.values())) - 1, 0) * TRACK + 0.65)
+    rail_above = snap(first_above + max(above_tracks.values()) * TRACK + 0.65)
     below_y = {net: snap(first_below + (max(below_tracks.values()) - index) * TRACK) for net, index in below_tracks.items()}
     above_y = {net: snap(first_above + index * TRACK) for net, index in above_tracks.items()}
 
     # devices and their strips
     for one, strips, gates in shapes:
-        transistors(cell, one, bottom, kind)
-        for x, net in strips:
+        starts = transistors(cell, one, strips, bottom)
+        for (x, net), start in zip(strips, starts):
             end = rail_above if net == rail else above_y[net] + 0.16
-            box(cell, "met1", x - STRIP / 2, bottom, x + STRIP / 2, end)
+            box(cell, "met1", x - STRIP / 2, start, x + STRIP / 2, end)
             if net != rail:
                 box(cell, "via", x - 0.075, above_y[net] - 0.075, x + 0.075, above_y[net] + 0.075)
         for centre, net in gates:
@@ -334,7 +347,7 @@ def draw_opamp(layout):
     # floorplan, rows from the bottom
     sinks = [island(sizes, ["xm7"] * fingers("xm7"), "VSS")]
     buffer_sinks = [island(sizes, pattern("ABBA", "xm13", "xm10", fingers("xm10")), "YR")]
-    pair = island(sizes, pattern("ABBA", "xm1", "xm2", fingers("xm1")), "D")
+    pair = island(sizes, pattern("ABBA", "xm2", "xm1", fingers("xm1")), "X")
     first_stage = [island(sizes, ["xm5"] * fingers("xm5"), "VSS"),
                    island(sizes, [DUMMY], "VSS", like="xm1"), pair, island(sizes, [DUMMY], "VSS", like="xm1"),
                    island(sizes, ["xm9"] * fingers("xm9"), "Y"), island(sizes, ["xm12"] * fingers("xm12"), "YR")]
@@ -344,7 +357,7 @@ def draw_opamp(layout):
     source_rows = 4
     if fingers("xm8") % source_rows:
         raise ValueError(f"xm8 and xm11 must fold into {source_rows} equal rows")
-    sources = [[island(sizes, pattern("AABBBBAA", "xm11", "xm8", fingers("xm8") // source_rows), "VDD")]
+    sources = [[island(sizes, pattern("AABBBBAA", "xm8", "xm11", fingers("xm8") // source_rows), "VDD")]
                for _ in range(source_rows)]
 
     rows = [("n", sinks, [GAP]), ("n", buffer_sinks, []), ("n", first_stage, [VT_GAP, GAP, GAP, VT_GAP, GAP]),
@@ -363,7 +376,7 @@ def draw_opamp(layout):
         "VBP": snap(edge + 2.0),
         "VBN": snap(edge + 3.5),
         "X": snap(pair_centre - 0.8),
-        "D": snap(pair_centre + 0.8),
+        "D": snap(pair_centre + 6.0),
         "Y": snap(first_stage[4]["left"] + first_stage[4]["width"] / 2),
         "YR": snap(first_stage[5]["left"] + first_stage[5]["width"] / 2),
     }
