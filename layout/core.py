@@ -247,7 +247,7 @@ def transistors(cell, one, strips, bottom):
     return starts
 
 
-def draw_row(cell, sizes, islands, kind, rail_below, columns, buses):
+def draw_row(cell, islands, kind, rail_below, columns, buses):
     """One row of islands between two tap rows, with its buses. Returns the centre of the tap row above.
 
     Drain and source strips rise to buses above the row, gates fall to buses below it, and the strips and gates
@@ -360,7 +360,7 @@ def draw_opamp(layout):
     sources = [[island(sizes, pattern("AABBBBAA", "xm8", "xm11", fingers("xm8") // source_rows), "VDD")]
                for _ in range(source_rows)]
 
-    rows = [("n", sinks, [GAP]), ("n", buffer_sinks, []), ("n", first_stage, [VT_GAP, GAP, GAP, VT_GAP, GAP]),
+    rows = [("n", sinks, []), ("n", buffer_sinks, []), ("n", first_stage, [VT_GAP, GAP, GAP, VT_GAP, GAP]),
             ("p", loads, [VT_GAP]), ("p", driver, [])] + [("p", one, []) for one in sources]
     inner = max(sum(one["width"] for one in islands) + sum(gaps) for _, islands, gaps in rows)
     right = snap(2 * RING + 2 * MARGIN + inner)
@@ -385,11 +385,11 @@ def draw_opamp(layout):
     buses = {}
     y = 0.0
     rails = {"n": [y], "p": []}
-    for index, (kind, islands, _) in enumerate(rows):
+    for kind, islands, _ in rows:
         if kind == "p" and not rails["p"]:
             y = snap(y + SUPPLY_GAP)
             rails["p"].append(y)
-        y = draw_row(cell, sizes, islands, kind, y, columns, buses)
+        y = draw_row(cell, islands, kind, y, columns, buses)
         rails[kind].append(y)
     for kind, heights in rails.items():
         for height in heights:
