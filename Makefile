@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: sim test unit layout signoff pending table clean
 
-sim:
+sim: layout
 	signoff sim signoff/driver.toml function --corner tt
 
 test: unit layout
