@@ -46,7 +46,7 @@ schematic (five corners, fixed-seed mismatch).
      - A 4 um M6 needs about 0.24 V of VSD at ss, 1.62 V and 105 C with
        VOUT at 1.4 V, where 0.22 V is left.
      - high
-     - M6 is 250/2 um in moderate inversion (VSD sat near 0.14 V at
+     - M6 is 187.5/1.5 um in moderate inversion (VSD sat near 0.14 V at
        typical). Headroom is checked at 105 C as well as -40 C.
      - gain row at ss_hot, settling row at ss_hot, supply rejection at
        1.4 V out (case 8)

@@ -78,3 +78,178 @@ almost cut off both devices near 0.9 V. A wider gate injected 10 to
 25 mV of charge. The track gate now has its bodies on the driver side,
 with the NMOS in a deep n-well, and the error at that corner is 0.8 mV.
 This is a fixture change, not a change to the IP.
+
+Supply rejection of 29.7 dB at ff, 1.62 V and 105 C
+---------------------------------------------------
+
+With VOUT at 1.4 V the supply rejection at 1 MHz was 29.7 dB at
+ff_1v62_hot_low, 30.0 dB at ff_1v62_hot_high and 31.3 dB at ss_hot
+(``signoff sim signoff/crossings.toml psrr --schematic``). Moving only
+the source of MB3 to a clean supply dropped it to 11.9 dB, which looked
+like two large paths that cancel. They are not paths of the circuit.
+MB3's gate VBP comes from the MB2 diode and the gate capacitance of M8
+and M11, all on VDD, so it follows the supply (0.997 of the pin ripple
+at 1 MHz). Holding only the source still puts the whole ripple across
+VSG of MB3, and VCB then moves by 2.6 times the ripple. The same happens
+to any PMOS of a mirror whose source alone is held still.
+
+We found the real paths with ngspice runs of local copies of the psrr
+deck from that run, holding one bias node at its DC value, or sweeping
+the output level. Both paths add to each other.
+
+* M6 at the edge of saturation. At ff_1v62_hot_low with 1.4 V out, M6
+  has 0.222 V across it against a VDS sat of 0.199 V (gm/gds 9.2). The
+  loop cancels the ripple current through its gds by moving X against
+  Cgs6 + Cgb6 (2.0 pF), and the pair must supply that charge, so the
+  error grows with frequency. Lowering VOUT from 1.40 to 1.36 and 1.32 V
+  raised the rejection from 29.7 to 34.6 and 38.2 dB. With VCB and VBP
+  both made ideal it was still 30.7 dB.
+* Ripple on VCB. MB3 has only 0.12 to 0.16 V over VDS sat at 1.62 V and
+  105 C, and its output conductance (1.3 to 2.0 uS) feeds the 25 kohm of
+  MB4 with MB5 in triode. VCB carried 4.2 % of the pin ripple at
+  ff_1v62_hot_low and 6.3 % at ss_hot, and Y and Cc took it to X.
+  Holding VCB at its DC value raised the rejection at 1.4 V out from
+  29.7 to 30.8 dB and from 31.3 to 34.1 dB, and at 0.9 V out from 44.7
+  to 55.2 dB and from 41.0 to 57.7 dB.
+
+Attempts
+^^^^^^^^
+
+Attempt 1 is in bias_network. We first tried to give MB3 more headroom
+in diagnosis decks. MB5 at 3/5 um lowers Y to 0.21 V at -40 C, where M10
+keeps only 65 mV over VDS sat, and lvt devices for M9, M12 and MB4 only
+took the VCB ripple from 4.2 to 3.1 %. We kept MB3 and put an RC between
+the MB3/MB4 node (VCBG) and VCB instead: res_high_po_0p35 of 300 um
+(300 kohm) and a 20/15 um nfet_01v8 gate (2.3 pF), with the power-down
+pull-down on VCB. The first sample still comes 4 us after power-down
+release. The other attempts change one line of an op-amp block and were
+run from a copy of the project in build/ with ``signoff sim
+signoff/crossings.toml psrr ac loop gain`` at ff_hot, ff_1v62_hot_low,
+ff_1v62_hot_high, ss_hot, ff_1v62_cold_low, ff_cold and ss_cold, on
+top of attempt 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 12 12 20
+
+   * - Attempt
+     - Rejection (dB)
+     - Worst gain sample
+     - Peaking (dB)
+     - Gain margin (dB)
+     - Result
+   * - 1, VCB filter
+     - 30.6
+     - -1.9834
+     - 0.67
+     - 11.9
+     - kept, VCB ripple down to 1.0 to 1.2 %
+   * - 2, M6 187.5/1.5 um
+     - 33.8
+     - -1.9821
+     - 0.00
+     - 13.1
+     - kept
+   * - 3, M6 250/1.5 um
+     - 34.3
+     - -1.9797
+     - 0.00
+     - 12.9
+     - gain missed, VSG6 lower
+   * - 4, M6 250/1.2 um
+     - 36.1
+     - -1.9752
+     - 0.00
+     - 13.6
+     - gain missed
+   * - 5, M6 200/1.2 um
+     - 36.1
+     - -1.9784
+     - 0.00
+     - 13.8
+     - gain missed
+   * - 6, tail M5 24/4 um (30 uA)
+     - 32.7
+     - -1.9837
+     - 2.46
+     - 9.3
+     - peaking and gain margin missed
+   * - 7, tail 30 uA and M6 187.5/1.5 um
+     - 35.5
+     - -1.9825
+     - 0.44
+     - 10.3
+     - gain margin below the 11 dB reserve
+
+Attempt 1 was judged at all 19 corners with ``signoff sim
+signoff/crossings.toml psrr ac loop gain settle function supply -j 3``,
+and attempt 2 with the same command. Attempt 2 keeps W/L of M6 at 125,
+so VSG6 and the headroom of M4 and M8 do not change, and it cuts the gate
+area of M6 by 44 %. Every output level and corner now has at least
+33.8 dB (ff_1v62_hot_low at 1.4 V out), and at least 54 dB at 0.4 and
+0.9 V out.
+
+Attempt 2 has side effects that the op-amp sizing must take up.
+
+* gm6/Cgg6 at typical rises from about 400 to 730 Mrad/s, so Q falls
+  below 0.707 and condition (24) of the current-buffer method no longer
+  holds with the present gm9 and Cc. Peaking is 0 dB at every corner,
+  the least bandwidth fell from 9.51 to 8.95 MHz (ff_1v62_hot_high) and
+  the phase margin rose from 55 to 65 deg.
+* The worst gain sample moved from -1.9834 to -1.9821 at
+  ff_1v62_hot_low, because gm6/gds6 at the edge of saturation is lower
+  with the shorter channel.
+* The function error at ff_1v62_hot_low rose from 5.7 to 6.7 mV, and
+  settling fell from 157 to 132 ns.
+
+After the fix
+^^^^^^^^^^^^^
+
+The same diagnosis decks, run on the attempt 2 netlists, show that
+removing a path now raises the rejection or leaves it within 0.4 dB at
+1.4 V out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Case, 1 MHz
+     - ff_1v62_hot_low, 1.4 V
+     - ss_hot, 1.4 V
+     - ff_1v62_hot_low, 0.9 V
+     - ss_hot, 0.9 V
+   * - as designed
+     - 33.8
+     - 37.3
+     - 54.7
+     - 55.9
+   * - VCB held at its DC value
+     - 34.1
+     - 37.9
+     - 57.9
+     - 61.2
+   * - VBP made to follow the pin exactly
+     - 33.5
+     - 36.8
+     - 51.8
+     - 52.5
+   * - source of MB3 alone held clean
+     - 23.6
+     - 23.7
+     - 21.6
+     - 22.6
+
+The last row is still low for the reason given above (VCB then moves by
+0.5 to 0.56 times the ripple, through the filter). Under mismatch the
+rejection at 1.4 V out spreads over 31.7 to 35.4 dB at ff_1v62_hot_low
+and 35.0 to 39.0 dB at ss_hot (20 fixed seeds of the psrr deck with
+MC_MM_SWITCH=1). The spread follows VOUT, which the offset moves by about
+10 mV, because M6 sits at the edge of saturation. Before the fix the
+same seeds gave 29.0 to 31.0 dB at ff_1v62_hot_low.
+
+The 30-sample offset row at typical moved from 1.37 to 1.87 mV
+(``signoff sim signoff/driver.toml offset``). The two filter devices
+change the order of the mismatch draws. With ``--samples 100`` the
+sigma is 1.69 mV before and 1.70 mV after attempt 1. The noise stretch
+row fell from 352 to 328 uVrms at typical and from 432 to 395 uVrms at
+ff_hot (``signoff sim signoff/driver.toml noise``).

@@ -22,13 +22,12 @@ xmb4 VCBG VCBG YB VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 nf=2 ad=0.58 as=1.16 pd=
 xmb5 YB VCBG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VCB FILTER
-* With 0.12 V over VDS sat at 1.62 V and 105 C, MB3 passes 2 uS of supply
-* ripple into the 25 kohm of MB4 and MB5, and VCB carried 4 to 6 % of the
-* supply ripple to Y and through Cc to the output. The RC pole near
-* 230 kHz takes that down by four at 1 MHz and still settles in the
-* 4 us between power-down release and the first sample.
-xrcb VCBG VCB VSS sky130_fd_pr__res_high_po_0p35 l=300 $ 300 kohm at typical
-xccb VSS VCB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.3 pF gate, inverted at every corner
+* At 1.62 V and 105 C MB3 is close to VDS sat, so its output conductance
+* puts supply ripple on VCBG through the high impedance of MB4 and MB5.
+* The RC keeps that ripple off the gate of M9 at 1 MHz. Its time constant
+* is short against the 4 us between power-down release and the first sample.
+xrcb VCBG VCB VSS sky130_fd_pr__res_high_po_0p35 l=300 $ 300 kohm, pole near 200 kHz
+xccb VSS VCB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.3 pF of gate, inverted at every corner
 xmdc VCB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-DOWN INVERTER

@@ -72,9 +72,9 @@ starts from a supply ramp with PD high and releases it.
 
 | Block | File | Devices |
 |---|---|---|
-| bias_network | spice/bias_network.spice | 10 uA nfet_01v8 diode, mirrors to VBN and VBP, common-gate bias VCB, power-down switches |
+| bias_network | spice/bias_network.spice | 10 uA nfet_01v8 diode, mirrors to VBN and VBP, common-gate bias VCB with an RC filter, power-down switches |
 | input_stage | spice/input_stage.spice | M1, M2 nfet_01v8_lvt 30/1.5, M3, M4 pfet_01v8_lvt 20/1.5, M5 tail 20 uA |
-| second_stage | spice/second_stage.spice | M6 pfet_01v8_lvt 250/2, M7 sink 60 uA |
+| second_stage | spice/second_stage.spice | M6 pfet_01v8_lvt 187.5/1.5, M7 sink 60 uA |
 | current_buffer | spice/current_buffer.spice | M8, M11 sources 30 uA, M9, M12 common gate, M10, M13 sinks 30 uA |
 | feedback_network | spice/feedback_network.spice | R1, R2 from six res_high_po_2p85 units, Cc 1.15 pF cap_mim_m3_1 |
 | opamp | spice/opamp.spice | input_stage, second_stage, current_buffer |
