@@ -33,7 +33,7 @@ iprobe 0 inn_fb dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inn_fb) i(vprobe)
+save v(inn_fb) i(vprobe) v(inn_amp) v(vref_pin)
 
 alter vin dc = 1.15
 alter @vprobe[acmag] = 1
@@ -64,6 +64,14 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 50 100 10g
 wrdata loop_1v4_current.txt v(inn_fb) i(vprobe)
+
+* SYSTEMATIC OFFSET
+* Tighter tolerance for this operating point alone, because the offset is a
+* small difference of two node voltages.
+alter vin dc = 0.9
+option reltol=1e-6
+dc vin 0.9 0.9 0.1
+wrdata loop_offset.txt v(inn_amp) v(vref_pin)
 .endc
 
 .end

@@ -213,10 +213,28 @@ def loop(folder):
         (path, freqs, voltage_run), (other, other_freqs, current_run) = runs
         if len(freqs) != len(other_freqs) or any(abs(a - b) > 1e-9 * a for a, b in zip(freqs, other_freqs)):
             raise MeasureError(f"{path} and {other} have different frequencies")
-        figures[level] = margins(freqs, tian_loop_gain(voltage_run, current_run), path)
-    phase = worst({level: pair[0] for level, pair in figures.items()}, "phase_margin_deg", lowest=True)
-    gain = worst({level: pair[1] for level, pair in figures.items()}, "gain_margin_db", lowest=True)
-    return {**phase, **gain}
+        gain = tian_loop_gain(voltage_run, current_run)
+        figures[level] = (*margins(freqs, gain, path), abs(gain[0]))
+    phase = worst({level: values[0] for level, values in figures.items()}, "phase_margin_deg", lowest=True)
+    gain = worst({level: values[1] for level, values in figures.items()}, "gain_margin_db", lowest=True)
+    low = worst({level: values[2] for level, values in figures.items()}, "loop_gain", lowest=True)
+    return {**phase, **gain, **low, **offset(folder)}
+
+
+def offset(folder):
+    """Systematic input offset in mV, V(INN) - V(INP) of the op-amp at the operating point with VIN = VREF.
+
+    The probe source carries no DC, so the loop is closed. With VIN = VREF the
+    divider puts INN at (2 VREF + VOUT)/3, so this difference is the output
+    error referred to the input, with the sign of the offset bench.
+    """
+    path = os.path.join(folder, "loop_offset.txt")
+    table = read_table(path)
+    inverting = column(table, "v(inn_amp)", path)
+    reference = column(table, "v(vref_pin)", path)
+    if len(inverting) != 1 or len(reference) != 1:
+        raise MeasureError(f"{path}: {len(inverting)} rows, expected one operating point")
+    return {"offset_systematic_mv": (inverting[0] - reference[0]) * 1e3}
 
 
 def noise(folder):

@@ -118,6 +118,18 @@ def write_loop(folder, level, loop):
                     {"v(inn_fb)": [pair[0] for pair in pairs], "i(vprobe)": [pair[1] for pair in pairs]})
 
 
+def write_offset(folder, inverting, reference=0.9):
+    rows = f"{0.9:.10e} {inverting:.10e} {reference:.10e}"
+    Path(folder, "loop_offset.txt").write_text(f"v-sweep v(inn_amp) v(vref_pin)\n{rows}\n")
+
+
+def three_pole_loop(low_frequency_gain):
+    """Loop gain with poles at 100 kHz, 30 MHz and 100 MHz, so it crosses unity and -180 deg."""
+    def loop(frequency):
+        return low_frequency_gain / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 3e7) * (1 + 1j * frequency / 1e8))
+    return loop
+
+
 class Folder(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp(prefix="measure_frequency_")
@@ -298,6 +310,7 @@ class LoopTest(Folder):
         # The level with the least phase margin is not the one with the least gain margin.
         cases = [fractional_loop(20e6, 1.5, 40), fractional_loop(20e6, 1, 60), fractional_loop(60e6, 0.7, 80)]
         self.assertLess(cases[2][1], min(cases[0][1], cases[1][1]))
+        write_offset(self.folder, 0.9)
         for order in itertools.permutations(cases):
             for level, (loop, _) in zip(measure.LEVELS, order):
                 write_loop(self.folder, level, loop)
@@ -322,9 +335,54 @@ class LoopTest(Folder):
     def test_missing_current_run_fails(self):
         for level in measure.LEVELS:
             write_loop(self.folder, level, fractional_loop(50e6, 1, 60)[0])
+        write_offset(self.folder, 0.9)
         os.remove(Path(self.folder, "loop_0v9_current.txt"))
         with self.assertRaises(MeasureError):
             measure.loop(self.folder)
+
+    def test_known_low_frequency_loop_gain(self):
+        for level in measure.LEVELS:
+            write_loop(self.folder, level, three_pole_loop(250))
+        write_offset(self.folder, 0.9)
+        figures = measure.loop(self.folder)
+        self.assertAlmostEqual(figures["loop_gain"], 250 / abs(1 + 1e-3j), delta=0.01)  # at 100 Hz
+
+    def test_worst_loop_gain_in_any_order(self):
+        write_offset(self.folder, 0.9)
+        for order in itertools.permutations((400, 120, 250)):
+            for level, gain in zip(measure.LEVELS, order):
+                write_loop(self.folder, level, three_pole_loop(gain))
+            figures = measure.loop(self.folder)
+            self.assertAlmostEqual(figures["loop_gain"], 120, delta=0.01)
+            for level, gain in zip(measure.LEVELS, order):
+                self.assertAlmostEqual(figures[f"loop_gain_{level}"], gain, delta=0.01)
+
+
+class OffsetTest(Folder):
+    def test_known_offset_and_sign(self):
+        write_offset(self.folder, 0.9012, 0.9)
+        self.assertAlmostEqual(measure.offset(self.folder)["offset_systematic_mv"], 1.2, delta=1e-6)
+        write_offset(self.folder, 0.9, 0.9012)
+        self.assertAlmostEqual(measure.offset(self.folder)["offset_systematic_mv"], -1.2, delta=1e-6)
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.offset(self.folder)
+
+    def test_garbled_table_fails(self):
+        Path(self.folder, "loop_offset.txt").write_text("v-sweep v(inn_amp) v(vref_pin)\n0.9 0.9012 garbled\n")
+        with self.assertRaises(MeasureError):
+            measure.offset(self.folder)
+
+    def test_missing_column_fails(self):
+        Path(self.folder, "loop_offset.txt").write_text("v-sweep v(inn_amp)\n0.9 0.9012\n")
+        with self.assertRaises(MeasureError):
+            measure.offset(self.folder)
+
+    def test_sweep_instead_of_operating_point_fails(self):
+        Path(self.folder, "loop_offset.txt").write_text("v-sweep v(inn_amp) v(vref_pin)\n0.8 0.8 0.9\n0.9 0.9 0.9\n")
+        with self.assertRaises(MeasureError):
+            measure.offset(self.folder)
 
 
 # NOISE
