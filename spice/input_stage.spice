@@ -9,11 +9,13 @@ xm1 D INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=6 ad=3.48 as=4.64 p
 xm2 X INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 10 uA
 
 * MIRROR LOAD
-* X sits at VDD - VSG6, only 0.38 V below VDD at ff and 105 C, so the
-* mirror needs a low VSD sat (W/L 13). Its gate capacitance sets the
-* mirror pole near 50 MHz, which limits the area to 30 um2.
-xm3 D D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xm4 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* X sits at VDD - VSG6, only 0.37 V below VDD at ff and 105 C, so the
+* mirror is lvt with a low VSD sat (W/L 13, 0.17 V at 5.8 uA). It carries
+* only what the buffer sources leave over (I1 + I12 - I11), so its gds
+* at X is near 1 uS. Its gate capacitance sets the mirror pole, which
+* limits the area to 20 um2.
+xm3 D D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm4 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * TAIL
 xm5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 20 uA, two bias units
