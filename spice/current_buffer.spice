@@ -13,16 +13,16 @@
 * ff, 1.62 V and 105 C. 192 um2 keeps the VBP line fast for start-up.
 xm8 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=3 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61
 * gm9/(Cc + Cgs9) near wT6 cancels the third pole. A 1 um channel falls
-* in a model bin with a negative Dsub, so 1.2 um. 16 um holds gm9 near
-* 220 uS at 15 uA (gain margin 11.7 dB or more). Its current density is a
-* quarter of MB4's, so Y sits higher than VCB - VGS(MB4).
-xm9 X VCB Y VSS sky130_fd_pr__nfet_01v8 w=16 l=1.2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* in a model bin with a negative Dsub, so 1.2 um. 24 um holds gm9 at
+* 277 uS at 15 uA at typical (gain margin 11.8 dB or more). Its current
+* density is a sixth of MB4's, so Y sits higher than VCB - VGS(MB4).
+xm9 X VCB Y VSS sky130_fd_pr__nfet_01v8 w=24 l=1.2 nf=12 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xm10 Y VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 nf=4 ad=1.74 as=2.61 pd=13.74 ps=20.61 $ 1.5 bias units
 
 * REPLICA HALF
 * Same currents into the diode node, so the mirror stays balanced
 xm11 D VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=3 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61
-xm12 D VCB YR VSS sky130_fd_pr__nfet_01v8 w=16 l=1.2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xm12 D VCB YR VSS sky130_fd_pr__nfet_01v8 w=24 l=1.2 nf=12 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xm13 YR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 nf=4 ad=1.74 as=2.61 pd=13.74 ps=20.61
 
 .ends current_buffer

@@ -14,7 +14,9 @@ xr2c N3 N4 VSS sky130_fd_pr__res_high_po_2p85 l=87
 xr2d N4 VOUT VSS sky130_fd_pr__res_high_po_2p85 l=87
 
 * COMPENSATION
-* Cc sets Q at a given natural frequency. 1.15 pF gives Q near 0.7 at
-* typical, so the fast cold corner stays under 1 dB of peaking.
-xcc VOUT Y sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* Cc sets Q at a given natural frequency. Near 1.1 pF keeps Q under 0.7
+* (no peaking at the 19 corners) while the phase margin stays under 75
+* deg at ss_hot: the 1.15 pF of the first cut left 74 to 76 deg there and
+* the bandwidth at 8.4 MHz with the quieter buffer sources.
+xcc VOUT Y sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 .ends feedback_network
