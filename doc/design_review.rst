@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete
-cases through it at the worst corner with real loads. A second review
-of the plan added one case about the output range. Each case that held
-is listed here with the fix that was taken and the run that covers it.
-The figures quoted are from ``signoff run signoff/driver.toml`` on the
-schematic (five corners, fixed-seed mismatch).
+cases through it at the worst corner with real loads (cases 1 to 7). The
+first transistor-level cut was then reviewed at the five corners and 17
+more (cases 8 to 11), and a second reading of the plan added one case
+about the output range (case 12). Each case that held is listed here
+with the fix that was taken and the run that covers it. Figures of
+cases 1 to 7 and 12 are from ``signoff run signoff/driver.toml`` on the
+schematic at the time of the fix; figures of cases 8 to 11 are from the
+19-corner schematic run of doc/failures.rst on the circuit as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +25,12 @@ schematic (five corners, fixed-seed mismatch).
        1.2 V at ss, 1.62 V and -40 C. X then sits near 0.4 V and M1, M2
        and M9 leave saturation, so the first-stage gain collapses.
      - high
-     - Every PMOS in the signal path (M3, M4, M6, M8, M11) is
-       pfet_01v8_lvt. X sits near 0.85 V at that corner.
+     - M3, M4 and M6 are pfet_01v8_lvt. X sits near 0.85 V at that
+       corner. The buffer sources M8 and M11 (with MB2 and MB3) were
+       first lvt too; they only set VBP, so they are now standard-Vt for
+       their lower gds (case 8). A trial with M6 and the mirror
+       standard-Vt put X at 0.43 V at ff_1v62_cold_low, as this case
+       predicts.
      - gain row and function row at ss_cold
    * - 2
      - With 0.35 um res_high_po units the R2/R1 ratio sigma is about
@@ -38,10 +45,15 @@ schematic (five corners, fixed-seed mismatch).
        below the current of a linear step, M9 cuts off and the
        compensation path opens until Y recovers.
      - high
-     - I8 = I10 = 30 uA, 1.5 times the 20 uA tail, in both halves of the
-       current buffer.
+     - The first cut had I8 = I10 = 30 uA, 1.5 times the 20 uA tail. For
+       noise (case 10) I10 is now 20 uA and I8 25 uA, below the 1.5
+       times of the plan. M9 keeps 3.2 to 5.6 uA on the settle bench's
+       rising steps; at 15 uA it fell to 0.45 uA, so 15 uA was rejected.
+       On the function bench M9 cuts off for a moment when a rising step
+       meets the sample capacitor's charge, at 25 uA as well.
      - settling row (rising edges to 1.4 V) and function row at every
-       corner
+       corner of signoff/driver.toml and signoff/crossings.toml; the
+       M9 current runs are in doc/failures.rst (noise stretch row)
    * - 4
      - A 4 um M6 needs about 0.24 V of VSD at ss, 1.62 V and 105 C with
        VOUT at 1.4 V, where 0.22 V is left.
@@ -49,7 +61,7 @@ schematic (five corners, fixed-seed mismatch).
      - M6 is 187.5/1.5 um in moderate inversion (VSD sat near 0.14 V at
        typical). Headroom is checked at 105 C as well as -40 C.
      - gain row at ss_hot, settling row at ss_hot, supply rejection at
-       1.4 V out (case 8)
+       1.4 V out (case 12)
    * - 5
      - A settling bench with 1 V output steps and the default reltol of
        1e-3 measures the wrong step with an error as wide as the band.
@@ -71,13 +83,62 @@ schematic (five corners, fixed-seed mismatch).
        of the buffer feed X and the diode node, and small sources at the
        higher buffer current give about 3.6 mV of offset alone.
      - medium
-     - M8 and M11 are 192/6 um (1152 um2, gm/Id near 9) and M10 and M13
-       are 24/4 um (96 um2, gm/Id near 10). Their gm/Id is a little above
-       the 8 that was planned, because a lower one costs VDS sat that X
-       and Y do not have at ff and 105 C; the larger area keeps the
-       offset sigma at 1.37 mV against the 2.5 mV budget.
+     - M8 and M11 are 80/3 um standard-Vt (240 um2, gm/Id near 11 at
+       typical) and M10 and M13 16/4 um (64 um2, gm/Id near 10), at least
+       the 40 um2 of the plan. Their gm/Id is above the 8 that was
+       planned, because a lower one costs VDS sat that X and Y do not
+       have at ff and 105 C. At the lower buffer current their gm, and so
+       their share of the offset, is lower than in the first cut.
      - offset row, 30 samples at typical
    * - 8
+     - Low-frequency loop gain B·A0 of 82 to 167 at the hot corners
+       and crossings against the 200 of the gain budget, and a worst gain
+       sample of -1.9837. X sits only 0.34 to 0.37 V below VDD at ff and
+       105 C, where the lvt M8 and the mirror loaded X with 4.3 and
+       2.2 uS, so the first stage gave about 35; at 1.4 V out M6 itself
+       is at the edge of saturation.
+     - high
+     - M8, M11, MB2 and MB3 standard-Vt at 3 um channels (gds of M8
+       near 0.8 uS there), and the mirror carries only I1 + I12 - I11,
+       about 5 uA. The loop bench prints B·A0 at each output level and
+       the systematic offset. Least B·A0 at 0.9 V out is 323 and the
+       worst gain sample -1.9877, both at ff_1v62_hot_low. Attempts are
+       in doc/failures.rst.
+     - loop bench figures loop_gain_0v4, loop_gain_0v9, loop_gain_1v4
+       and offset_systematic_mv, gain and gain_crossings rows, in
+       signoff/driver.toml and signoff/crossings.toml
+   * - 9
+     - Supply rejection at 1 MHz of 29.7 dB at ff_1v62_hot_low with
+       1.4 V out, apparently resting on two large paths that cancel.
+     - high
+     - Rippling one node at a time showed that the two paths were an
+       artefact of holding one source still; the real paths add: M6 at
+       the edge of saturation, and ripple that MB3 puts on VCB. M6 went
+       to 187.5/1.5 um at the same W/L (less gate to charge at X), VCB
+       got an RC filter (100 kohm, 2.3 pF), and MB3 is standard-Vt. The
+       least is 35.2 dB at ff_1v62_hot_low, 1.4 V out.
+     - supply_rejection row in signoff/driver.toml and
+       signoff/crossings.toml
+   * - 10
+     - Stretch noise row at 353 uVrms at typical and 433 at ff_hot, with
+       56 % of the output noise power from the four buffer sources.
+     - medium
+     - Buffer currents from 30 uA to I10 = 20 uA and I8 = 25 uA, where
+       M9 keeps conducting on the settle bench (case
+       3). The row is 305.9 uVrms at tt and 367.0 at ff_hot, still
+       missed at the hot corners; it stands in signoff/pending with its
+       attempts in doc/failures.rst.
+     - noise stretch row at every corner of both configurations
+   * - 11
+     - The crossings were planned as a target outside CI, while all 19
+       corners run in well under a minute per bench.
+     - low
+     - signoff/crossings.toml includes the locked limits, lists the same
+       cells, benches and faults as signoff/driver.toml and adds 14
+       crossings, with a gain_crossings row of the project's own at
+       them. ``make test`` runs it in CI.
+     - signoff run signoff/crossings.toml in ``make test``
+   * - 12
      - The ac, psrr and loop benches run at one output level (0.9 V),
        where M6 carries 60 uA. At 0.4 V it carries 47.5 uA, so Q rises,
        and at 1.4 V with 1.62 V it has 0.22 V across it, so supply

@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each failure below was met while the first transistor-level cut was
-brought up at the five corners. The cause and the fix are given, and
-the fix is in the circuit as it stands.
+Each failure below was met while the circuit was brought up, first at
+the five corners and then at the 19 corners of signoff/crossings.toml.
+The cause and the fix are given. Where a later section replaced a fix,
+the earlier section says so.
 
 Model bin with a negative Dsub
 ------------------------------
@@ -44,7 +45,8 @@ closed-loop gain to -1.94. M4 became 20/1.5 um and M8 and M11 192/6 um,
 with the bias diode MB2 and the VCB source MB3 at the same density. The
 worst gain sample is now -1.984 at ff_hot. Because M8 carries three
 times the current of M2, its gds counts three times at X, so M8 is the
-longest device in the signal path.
+longest device in the signal path. (Replaced: M8 and M11 are now
+standard-Vt devices, see "Loop gain at ff and 105 C".)
 
 Supply rejection of 19 dB at ss and 105 C
 -----------------------------------------
@@ -67,7 +69,8 @@ raised it to 34 to 36 dB, but lowered VSG6 and raised gds6 at ff and
 with more current (400/2 um at 100 uA) gave a better gain but 28 dB of
 supply rejection. M6 stays at 250/2 um, with 31.3 dB against the 30 dB
 limit and -1.984 against -1.98. Both margins are thin, and both rows
-are met.
+are met. (Replaced: M6 is now 187.5/1.5 um, see "Supply rejection of
+29.7 dB at ff, 1.62 V and 105 C".)
 
 Sample switch near cut-off at ss and -40 C
 ------------------------------------------
@@ -253,3 +256,185 @@ change the order of the mismatch draws. With ``--samples 100`` the
 sigma is 1.69 mV before and 1.70 mV after attempt 1. The noise stretch
 row fell from 352 to 328 uVrms at typical and from 432 to 395 uVrms at
 ff_hot (``signoff sim signoff/driver.toml noise``).
+
+The 19-corner schematic run
+---------------------------
+
+The figures in the sections below come from one command per bench,
+
+::
+
+    signoff sim signoff/crossings.toml BENCH --schematic -j 6 --corner \
+      tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_1v62_cold_low,ss_1v62_hot_low,\
+      ss_1v98_cold_low,ss_1v98_cold_high,ss_1v98_hot_low,ss_1v98_hot_high,\
+      ff_1v62_cold_low,ff_1v62_cold_high,ff_1v62_hot_low,ff_1v62_hot_high,\
+      ff_1v98_cold_high,ff_1v98_hot_high,tt_low,tt_high
+
+for BENCH in loop, ac, psrr, gain, settle, function, supply and noise,
+called "the 19-corner run" below. Operating points were printed with
+ngspice from the run decks that it leaves, with the .control block
+replaced by an op analysis. The design targets on the schematic are
+reserves for extraction: every gain sample within 0.8 % of -2, supply
+rejection of at least 33 dB, peaking of at most 0.8 dB, phase margin of
+at least 50 deg, gain margin of at least 11 dB, and a low-frequency loop
+gain B·A0 of at least 200 with VOUT at 0.9 V.
+
+Loop gain at ff and 105 C
+-------------------------
+
+On the first cut (with the supply rejection fix below), the 19-corner
+run gave B·A0 of 208.7 at ff_1v62_hot_low with VOUT at 0.9 V, 121.4 at
+ff_hot with VOUT at 0.4 V and 75.1 at ff_1v62_hot_low with VOUT at
+1.4 V. The worst gain sample was -1.9821 at ff_1v62_hot_low, outside the
+0.8 % target. X sits at VDD - VSG6, and with the lvt M6 that is only
+0.34 to 0.37 V below VDD at ff and 105 C. The lvt M8 (192/6 um) had
+0.34 V across it with a gds of 4.3 uS, the mirror M4 2.2 uS, against
+1.4 uS for M2, so the first stage gave about 35. At the 1.4 V end M6
+itself is at the edge of saturation (gm/gds near 9), so the first stage
+must carry the gain there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Attempt
+     - Worst gain sample
+     - B·A0 at 0.9 V
+     - Supply rejection (dB)
+     - Gain margin (dB)
+     - Result
+   * - first cut
+     - -1.9821
+     - 208.7
+     - 34.1
+     - 13.2
+     - gain target missed
+   * - A, M6, M3 and M4 standard-Vt pfet_01v8
+     - -1.9809
+     - 173
+     - 16.1
+     - not run
+     - rejected: at -40 C and 1.62 V VSG6 is 1.19 V, X falls to 0.43 V
+       and the pair leaves saturation (ff_1v62_cold_low)
+   * - B, M8, M11, MB2, MB3 standard-Vt at 192/6, 64/6, 96/6 um, mirror
+       16/1.25 um, M10 and M13 20/4 um, M9 and M12 10/1.2 um
+     - -1.9871
+     - 305.6
+     - 35.1
+     - 13.2
+     - targets met, but start-up failed the supply bench (next section)
+   * - C, B with M8 and M11 96/3 um, MB2 32/3 um, MB3 48/3 um, 100 kohm
+       VCB filter
+     - -1.9871
+     - 302.2
+     - 35.3
+     - 13.2
+     - kept, then changed for noise (below)
+
+Attempt A confirms the rule of the plan that M6 and the mirror are lvt.
+The current sources M8, M11, MB2 and MB3 only set the gate voltage VBP,
+so a standard-Vt device there costs nothing at -40 C, and its higher
+threshold at the same VSD sat gives a lower gds: 0.96 uS for M8 at
+ff_1v62_hot_low with 0.41 V across it (attempt C). With M8 taking more
+of the 20 uA tail's share, the mirror carries only I1 + I12 - I11 (about
+5 uA), so its gds at X halves as well.
+
+Start-up slower than the supply bench's window
+----------------------------------------------
+
+Attempt B failed the supply bench at tt and most other corners. The
+bench ramps VDD from 0 in 1 us and reads the current between 2 and 5 us.
+VBP carries about 27 pF of gate (M8 and M11 at 192/6 um, MB2 and MB3),
+which MB1's 10 uA must slew by about 1.2 V, and while the bias settles
+the loop swings from rail to rail. The first cut already needed 1.0 to
+1.3 us at tt to settle, and with the 300 kohm VCB filter (0.7 us) it
+failed at ss_cold (154 mV short). A shorter filter alone (100 or 30
+kohm) mended tt but not ss_cold. Attempt C shortened M8, M11, MB2 and
+MB3 to 3 um channels at the same W/L (four times less gate on VBP) and
+kept a 100 kohm filter (0.23 us). The supply bench then passed at all 19
+corners. With the standard-Vt MB3 the filter is worth under 1 dB of
+supply rejection (35.1, 34.8 and 34.4 dB at ff_1v62_hot_low for 300,
+100 and 30 kohm), so the shorter filter costs little.
+
+Noise stretch row
+-----------------
+
+The noise stretch row (350 uVrms from 1 Hz to 10 MHz) was 386 uVrms at
+ff_hot with attempt C, 321 at tt. A .noise run at ff_hot with per-device
+totals gave M10 and M13 42 % of the output noise power, the pair 21 %,
+M8 and M11 19 % and R1 and R2 11 %. The noise current of each source
+scales with its gm, so the attempts lowered the buffer currents. Each
+row is on top of the one before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Attempt
+     - Noise at ff_hot
+     - Bandwidth (MHz)
+     - Gain margin (dB)
+     - Settle, least I(M9)
+     - Result
+   * - N1, I10 = 15 uA (M10 12/4 um), I8 = 20 uA (M8 64/3 um)
+     - 332.3
+     - 8.36
+     - 11.34
+     - not run
+     - gain margin and bandwidth thin (five corners)
+   * - N2, M9 and M12 16/1.2 um
+     - 334.1
+     - 8.50
+     - 11.72
+     - not run
+     - systematic offset -0.67 mV at tt
+   * - N3, mirror 12/1.25 um, at the current density of M6
+     - 332.5
+     - 8.39
+     - 11.69
+     - not run
+     - offset -0.43 mV; extracted core bandwidth 8.08 MHz at ss_hot
+   * - N4, M9 and M12 24/1.2 um, Cc 23.5 um square
+     - 337.8
+     - 9.13
+     - 11.80
+     - 0.45 uA at tt
+     - rejected: M9 almost cuts off on rising steps
+   * - N5, I10 = 20 uA (M10 16/4 um), I8 = 25 uA (M8 80/3 um)
+     - 367.0
+     - 9.36
+     - 12.94
+     - 3.2 uA at ss_cold
+     - kept
+
+Bandwidth and gain margin are the least of the 19-corner run (N1 of the
+five corners tt, ss_cold, ss_hot, ff_hot and ff_1v62_hot_low). N4 met
+every target on the schematic, but M9 carried only 0.45 uA at its least
+on the settle bench's rising steps (ngspice run of the settle deck with
+the drain current of M9 saved), against 9.2 uA with attempt C: the Cc
+current of a rising step, about 15 uA, took nearly all of I10. That is
+the failure that the design review's case 3 warns of, and with the core
+extracted the settling at ss_cold rose to 178 ns against 130 ns on the
+schematic. N5 gives M9 back 3.2 to 5.6 uA on those steps. On the function
+bench M9 cuts off for a moment at 20 us, where a rising step meets the
+charge of the sample capacitor, with every variant, C included; the
+function error stays under 1.8 mV.
+
+The noise row stays missed at 367.0 uVrms (ff_hot, N5) against 350, and
+stands in signoff/pending. The best figure of the three recorded attempts
+that cut the buffer current, 332.3 uVrms (N1, five corners), costs the margin of case
+3. Holding I10 near 20 uA and lowering the sources' gm further would need
+a lower gm/Id than the shared VBN gives (a bias line of its own) or
+degenerated sources with a matching reference; neither was tried.
+
+Bandwidth at ss and 105 C
+-------------------------
+
+The quieter buffer sources of N1 to N3 raised the phase margin at ss_hot
+to 74 to 76 deg. The closed loop was then overdamped and its bandwidth
+fell to 8.39 MHz on the schematic and 8.08 MHz on the extracted core
+(``signoff run signoff/core.toml``). A wider M9 (24/1.2 um) raised gm9
+and the gain margin, and Cc went from 24 to 23.5 um square (about 4 %
+less), which lowered the phase margin at ss_hot to 72 to 74 deg and
+raised the bandwidth to 9.13 MHz on the schematic and 8.83 MHz
+extracted. With N5 the extracted core gives 9.07 MHz at ss_hot.

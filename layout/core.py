@@ -524,7 +524,7 @@ def draw_opamp(layout):
     mirror = island(sizes, [DUMMY] + pattern("AABBBBAA", "xm3", "xm4", fingers("xm3")) + [DUMMY], "VDD")
     loads = [mirror, island(sizes, ["xm6off"], "VDD")]
     driver = [island(sizes, ["xm6"] * fingers("xm6"), "VDD")]
-    source_rows = 4
+    source_rows = 1  # one row holds the 16 fingers of M8 and M11
     if fingers("xm8") % source_rows:
         raise ValueError(f"xm8 and xm11 must fold into {source_rows} equal rows")
     sources = [[island(sizes, pattern("AABBBBAA", "xm8", "xm11", fingers("xm8") // source_rows), "VDD")]
@@ -570,7 +570,9 @@ def draw_opamp(layout):
 
     for net, x in columns.items():
         heights = sorted(y for y, _ in buses[net])
-        box(cell, "met3", x - COLUMN / 2, heights[0] - 0.2, x + COLUMN / 2, heights[-1] + 0.2)
+        # a column that meets one bus only (VBP) is kept long enough for met3.6
+        top = max(heights[-1] + 0.2, heights[0] + 0.6)
+        box(cell, "met3", x - COLUMN / 2, heights[0] - 0.2, x + COLUMN / 2, top)
         for height in heights:
             box(cell, "via2", x - 0.1, height - 0.1, x + 0.1, height + 0.1)
 
