@@ -10,13 +10,13 @@ xmdn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 
 * PMOS BIAS LINE
 xmb1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA
-xmb2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ 0.4 of M8, standard Vt like M8
+xmb2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ a third of M8, standard Vt like M8
 xmup VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-GATE BIAS
-* MB4 is two fingers of M9's width at five times its current density.
+* MB4 is two fingers of M9's width at 3.6 times its current density.
 * MB5 works in triode under it, so Y sits above the VDS sat of M10
-* (0.52 V against 0.22 V at ff, 1.62 V and 105 C with VOUT at 1.4 V).
+* (0.51 V against 0.22 V at ff, 1.62 V and 105 C with VOUT at 1.4 V).
 xmb3 VCBG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.74 ps=74.61 $ 15 uA
 xmb4 VCBG VCBG YB VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmb5 YB VCBG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

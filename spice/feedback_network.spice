@@ -14,9 +14,9 @@ xr2c N3 N4 VSS sky130_fd_pr__res_high_po_2p85 l=87
 xr2d N4 VOUT VSS sky130_fd_pr__res_high_po_2p85 l=87
 
 * COMPENSATION
-* Cc sets Q at a given natural frequency. Near 1.1 pF keeps Q under 0.7
-* (no peaking at the 19 corners) while the phase margin stays under 75
-* deg at ss_hot: the 1.15 pF of the first cut left 74 to 76 deg there and
-* the bandwidth at 8.4 MHz with the quieter buffer sources.
-xcc VOUT Y sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* gm1/Cc sets the gain-bandwidth and Cc sets Q at a given natural
+* frequency. 26.3 um square (near 1.4 pF) follows the 25 uA pair, and
+* keeps Q under 0.7 (no peaking at the 19 corners) with the least
+* bandwidth at 8.96 MHz (ss_hot, schematic).
+xcc VOUT Y sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 .ends feedback_network
