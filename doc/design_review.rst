@@ -9,7 +9,9 @@ about the output range (case 12). Each case that held is listed here
 with the fix that was taken and the run that covers it. Figures of
 cases 1 to 7 and 12 are from ``signoff run signoff/driver.toml`` on the
 schematic at the time of the fix; figures of cases 8 to 11 are from the
-19-corner schematic run of doc/failures.rst on the circuit as it stands.
+19-corner schematic run of doc/failures.rst on the circuit as it stands,
+and where they are called extracted, from signoff run
+signoff/driver.toml and signoff/crossings.toml.
 
 .. list-table::
    :header-rows: 1
@@ -46,11 +48,13 @@ schematic at the time of the fix; figures of cases 8 to 11 are from the
        compensation path opens until Y recovers.
      - high
      - The first cut had I8 = I10 = 30 uA, 1.5 times the 20 uA tail. For
-       noise (case 10) I10 is now 20 uA and I8 25 uA, below the 1.5
-       times of the plan. M9 keeps 3.2 to 5.6 uA on the settle bench's
-       rising steps; at 15 uA it fell to 0.45 uA, so 15 uA was rejected.
-       On the function bench M9 cuts off for a moment when a rising step
-       meets the sample capacitor's charge, at 25 uA as well.
+       noise (case 10) the tail is now 25 uA, I10 25 uA and I8 30 uA, so
+       I10 is the tail's current, not 1.5 times it. M9 keeps 2.7 to 6 uA
+       on the settle bench's rising steps; a trial at 15 uA with the
+       20 uA tail left it 0.45 uA and was rejected. On the function
+       bench M9 cuts off for a moment when a rising step meets the
+       sample capacitor's charge, with every buffer current tried (25 uA
+       with the 20 uA tail as well).
      - settling row (rising edges to 1.4 V) and function row at every
        corner of signoff/driver.toml and signoff/crossings.toml; the
        M9 current runs are in doc/failures.rst (noise stretch row)
@@ -83,12 +87,12 @@ schematic at the time of the fix; figures of cases 8 to 11 are from the
        of the buffer feed X and the diode node, and small sources at the
        higher buffer current give about 3.6 mV of offset alone.
      - medium
-     - M8 and M11 are 80/3 um standard-Vt (240 um2, gm/Id near 11 at
-       typical) and M10 and M13 16/4 um (64 um2, gm/Id near 10), at least
+     - M8 and M11 are 96/3 um standard-Vt (288 um2, gm/Id near 11 at
+       typical) and M10 and M13 20/4 um (80 um2, gm/Id near 10), at least
        the 40 um2 of the plan. Their gm/Id is above the 8 that was
        planned, because a lower one costs VDS sat that X and Y do not
-       have at ff and 105 C. At the lower buffer current their gm, and so
-       their share of the offset, is lower than in the first cut.
+       have at ff and 105 C. The offset sigma is 2.06 mV on the extracted
+       core against the 2.5 mV budget and the 4 mV limit.
      - offset row, 30 samples at typical
    * - 8
      - Low-frequency loop gain B·A0 of 82 to 167 at the hot corners
@@ -99,10 +103,10 @@ schematic at the time of the fix; figures of cases 8 to 11 are from the
        is at the edge of saturation.
      - high
      - M8, M11, MB2 and MB3 standard-Vt at 3 um channels (gds of M8
-       near 0.8 uS there), and the mirror carries only I1 + I12 - I11,
-       about 5 uA. The loop bench prints B·A0 at each output level and
-       the systematic offset. Least B·A0 at 0.9 V out is 323 and the
-       worst gain sample -1.9877, both at ff_1v62_hot_low. Attempts are
+       near 1 uS there), and the mirror carries only I1 + I12 - I11,
+       about 8 uA. The loop bench prints B·A0 at each output level and
+       the systematic offset. Least B·A0 at 0.9 V out is 302 and the
+       worst gain sample -1.9870, both at ff_1v62_hot_low. Attempts are
        in doc/failures.rst.
      - loop bench figures loop_gain_0v4, loop_gain_0v9, loop_gain_1v4
        and offset_systematic_mv, gain and gain_crossings rows, in
@@ -116,18 +120,20 @@ schematic at the time of the fix; figures of cases 8 to 11 are from the
        the edge of saturation, and ripple that MB3 puts on VCB. M6 went
        to 187.5/1.5 um at the same W/L (less gate to charge at X), VCB
        got an RC filter (100 kohm, 2.3 pF), and MB3 is standard-Vt. The
-       least is 35.2 dB at ff_1v62_hot_low, 1.4 V out.
+       least is 36.3 dB at ff_1v62_hot_low, 1.4 V out.
      - supply_rejection row in signoff/driver.toml and
        signoff/crossings.toml
    * - 10
      - Stretch noise row at 353 uVrms at typical and 433 at ff_hot, with
        56 % of the output noise power from the four buffer sources.
      - medium
-     - Buffer currents from 30 uA to I10 = 20 uA and I8 = 25 uA, where
-       M9 keeps conducting on the settle bench (case
-       3). The row is 305.9 uVrms at tt and 367.0 at ff_hot, still
-       missed at the hot corners; it stands in signoff/pending with its
-       attempts in doc/failures.rst.
+     - The pair runs at 25 uA with Cc scaled to it, so the noise that
+       the buffer sources refer to the input falls as 1/gm1, and the
+       buffer runs at I10 = 25 uA and I8 = 30 uA, where M9 keeps
+       conducting on the settle bench (case 3). The row is 281.8 uVrms at
+       tt and 335.6 at ff_hot on the schematic, and 334.2 at its worst
+       (ss_1v98_hot_low) on the extracted core. Six attempts are in
+       doc/failures.rst.
      - noise stretch row at every corner of both configurations
    * - 11
      - The crossings were planned as a target outside CI, while all 19

@@ -405,6 +405,13 @@ row is on top of the one before.
      - 9.36
      - 12.94
      - 3.2 uA at ss_cold
+     - noise missed
+   * - N6, tail 25 uA (M5 20/4 um), mirror 20/1.25 um, I10 = 25 uA
+       (M10 20/4 um), I8 = 30 uA (M8 96/3 um), Cc 26.3 um square
+     - 335.6
+     - 8.96
+     - 13.46
+     - 2.7 uA at ss_cold
      - kept
 
 Bandwidth and gain margin are the least of the 19-corner run (N1 of the
@@ -420,12 +427,16 @@ bench M9 cuts off for a moment at 20 us, where a rising step meets the
 charge of the sample capacitor, with every variant, C included; the
 function error stays under 1.8 mV.
 
-The noise row stays missed at 367.0 uVrms (ff_hot, N5) against 350, and
-stands in signoff/pending. The best figure of the three recorded attempts
-that cut the buffer current, 332.3 uVrms (N1, five corners), costs the margin of case
-3. Holding I10 near 20 uA and lowering the sources' gm further would need
-a lower gm/Id than the shared VBN gives (a bias line of its own) or
-degenerated sources with a matching reference; neither was tried.
+N5 left the row at 367.0 uVrms. The noise that a buffer source refers to
+the input goes as its gm over gm1 squared, and the Cc current of a
+rising step, which I10 must exceed, goes as Cc and so as gm1 at a fixed
+gain-bandwidth. Raising the tail, Cc and the buffer currents together by
+a quarter (N6) therefore lowers the noise of the sources as 1/gm1 without
+taking M9 nearer cut-off, at 20 uA more supply current. N6 meets the row
+at all 19 corners on the schematic (335.6 uVrms at ff_hot) and on the
+extracted core (334.0 uVrms at ff_hot, ``signoff run
+signoff/driver.toml``). The offset sigma of the 30-sample row rose from
+1.35 to 2.06 mV (limit 4 mV) on the extracted core.
 
 Bandwidth at ss and 105 C
 -------------------------
@@ -437,4 +448,17 @@ fell to 8.39 MHz on the schematic and 8.08 MHz on the extracted core
 and the gain margin, and Cc went from 24 to 23.5 um square (about 4 %
 less), which lowered the phase margin at ss_hot to 72 to 74 deg and
 raised the bandwidth to 9.13 MHz on the schematic and 8.83 MHz
-extracted. With N5 the extracted core gives 9.07 MHz at ss_hot.
+extracted. With N5 the extracted core gave 9.07 MHz at ss_hot, and with
+N6, whose Cc grew with gm1, it gives 8.63 MHz (``signoff run
+signoff/core.toml``).
+
+Metal3 column below minimum area
+--------------------------------
+
+With the smaller M8 and M11 the four rows that held them were mostly
+empty n-well, so layout/core.py now folds the 16 fingers into one row
+(opamp from 8630 to 4989 um2 with the sizes of N5). The VBP column of
+metal3 then met one bus only and was 0.4 by 0.4 um, which KLayout's
+m3.6 and Magic's met3.6 (0.24 um2) flagged in ``signoff run
+signoff/core.toml``. A column that meets one bus is now drawn at least
+0.8 um long.
