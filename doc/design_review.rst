@@ -50,8 +50,9 @@ signoff/driver.toml and signoff/crossings.toml.
      - The first cut had I8 = I10 = 30 uA, 1.5 times the 20 uA tail. For
        noise (case 10) the tail is now 25 uA, I10 25 uA and I8 30 uA, so
        I10 is the tail's current, not 1.5 times it. M9 keeps 2.7 to 6 uA
-       on the settle bench's rising steps; a trial at 15 uA with the
-       20 uA tail left it 0.45 uA and was rejected. On the function
+       on the settle bench's rising steps at tt, ss_cold, ss_hot and
+       ff_hot (the corners where its current was saved); a trial at 15 uA with the
+       20 uA tail left it 0.37 to 0.66 uA and was rejected. On the function
        bench M9 cuts off for a moment when a rising step meets the
        sample capacitor's charge, with every buffer current tried (25 uA
        with the 20 uA tail as well).

@@ -398,7 +398,7 @@ row is on top of the one before.
      - 337.8
      - 9.13
      - 11.80
-     - 0.45 uA at tt
+     - 0.37 uA at ff_cold
      - rejected: M9 almost cuts off on rising steps
    * - N5, I10 = 20 uA (M10 16/4 um), I8 = 25 uA (M8 80/3 um)
      - 367.0
@@ -416,8 +416,8 @@ row is on top of the one before.
 
 Bandwidth and gain margin are the least of the 19-corner run (N1 of the
 five corners tt, ss_cold, ss_hot, ff_hot and ff_1v62_hot_low). N4 met
-every target on the schematic, but M9 carried only 0.45 uA at its least
-on the settle bench's rising steps (ngspice run of the settle deck with
+every target on the schematic, but M9 carried only 0.37 to 0.66 uA at its least
+on the settle bench's rising steps at tt, ss_hot and ff_cold (ngspice run of the settle deck with
 the drain current of M9 saved), against 9.2 uA with attempt C: the Cc
 current of a rising step, about 15 uA, took nearly all of I10. That is
 the failure that the design review's case 3 warns of, and with the core

@@ -52,8 +52,7 @@ deviation of the gain were computed from build/mismatch/gain/spec/values.csv.
 No sample missed. The worst gain sample, -1.9823 at ff_1v62_hot_low
 (sample 45), is 0.89 % from -2 against the 1 % limit; the design target of
 0.8 % was set for the 10 samples of the gain row on the schematic, where
-the worst is -1.9870. The gain sigma, 0.12 %, is the R2/R1 ratio sigma
-that the six res_high_po_2p85 units were sized for. The offset sigma of
+the worst is -1.9870. The gain sigma is 0.0024, 0.12 % of the gain. The offset sigma of
 300 samples, 1.74 mV, is inside the 2.5 mV budget of the design review's
 case 7; the 30-sample row of ``signoff run signoff/driver.toml`` gives
 2.06 mV.

@@ -524,14 +524,10 @@ def draw_opamp(layout):
     mirror = island(sizes, [DUMMY] + pattern("AABBBBAA", "xm3", "xm4", fingers("xm3")) + [DUMMY], "VDD")
     loads = [mirror, island(sizes, ["xm6off"], "VDD")]
     driver = [island(sizes, ["xm6"] * fingers("xm6"), "VDD")]
-    source_rows = 1  # one row holds the 16 fingers of M8 and M11
-    if fingers("xm8") % source_rows:
-        raise ValueError(f"xm8 and xm11 must fold into {source_rows} equal rows")
-    sources = [[island(sizes, pattern("AABBBBAA", "xm8", "xm11", fingers("xm8") // source_rows), "VDD")]
-               for _ in range(source_rows)]
+    sources = [island(sizes, pattern("AABBBBAA", "xm8", "xm11", fingers("xm8")), "VDD")]
 
     rows = [("n", sinks, []), ("n", buffer_sinks, []), ("n", first_stage, [VT_GAP, GAP, GAP, VT_GAP, GAP]),
-            ("p", loads, [VT_GAP]), ("p", driver, [])] + [("p", one, []) for one in sources]
+            ("p", loads, [VT_GAP]), ("p", driver, []), ("p", sources, [])]
     inner = max(sum(one["width"] for one in islands) + sum(gaps) for _, islands, gaps in rows)
     right = snap(2 * RING + 2 * MARGIN + inner)
     centre = right / 2

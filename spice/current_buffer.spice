@@ -5,8 +5,8 @@
 * current scales with gm, and I10 must stay above the Cc current of a
 * rising step, which scales with Cc and so with gm1. I10 = 25 uA (2.5 bias
 * units, the tail's device) and I8 = 30 uA (3 units through MB2); M9
-* keeps 2.7 uA or more on the settle bench's rising steps. The 8 uA left
-* over runs in the mirror M3/M4.
+* keeps 2.7 uA or more on the settle bench's rising steps (tt, ss_cold,
+* ss_hot and ff_hot). The 8 uA left over runs in the mirror M3/M4.
 * M8 is a standard-Vt PMOS: X sits at VDD - VSG6, only 0.37 V below VDD at
 * ff and 105 C, where an lvt M8 had a gds of 4.3 uS and held the first
 * stage near 35. The standard-Vt gate only sets VBP; at a 3 um channel

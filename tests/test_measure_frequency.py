@@ -369,20 +369,17 @@ class OffsetTest(Folder):
         with self.assertRaises(MeasureError):
             measure.offset(self.folder)
 
-    def test_garbled_table_fails(self):
-        Path(self.folder, "loop_offset.txt").write_text("v-sweep v(inn_amp) v(vref_pin)\n0.9 0.9012 garbled\n")
-        with self.assertRaises(MeasureError):
-            measure.offset(self.folder)
-
-    def test_missing_column_fails(self):
-        Path(self.folder, "loop_offset.txt").write_text("v-sweep v(inn_amp)\n0.9 0.9012\n")
-        with self.assertRaises(MeasureError):
-            measure.offset(self.folder)
-
-    def test_sweep_instead_of_operating_point_fails(self):
-        Path(self.folder, "loop_offset.txt").write_text("v-sweep v(inn_amp) v(vref_pin)\n0.8 0.8 0.9\n0.9 0.9 0.9\n")
-        with self.assertRaises(MeasureError):
-            measure.offset(self.folder)
+    def test_bad_table_fails(self):
+        tables = {
+            "garbled": "v-sweep v(inn_amp) v(vref_pin)\n0.9 0.9012 garbled\n",
+            "missing column": "v-sweep v(inn_amp)\n0.9 0.9012\n",
+            "sweep instead of operating point": "v-sweep v(inn_amp) v(vref_pin)\n0.8 0.8 0.9\n0.9 0.9 0.9\n",
+        }
+        for case, text in tables.items():
+            with self.subTest(case):
+                Path(self.folder, "loop_offset.txt").write_text(text)
+                with self.assertRaises(MeasureError):
+                    measure.offset(self.folder)
 
 
 # NOISE
