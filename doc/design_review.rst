@@ -80,9 +80,17 @@ signoff/driver.toml and signoff/crossings.toml.
        cap corners, so a model built on nominal Cc, R1 + R2 and CL is
        10 to 14 % off at ss_hot.
      - medium
-     - The characterisation will read Cc, R1, R2, the capacitance at X
-       and CL at the same corner, with separate rising and falling slew.
-     - not built yet; model_agreement is in signoff/pending
+     - The characterisation reads Cc, R1, R2, the capacitance at X and
+       CL at the same corner, and the model has separate rising and
+       falling slew. The case held and went further: with per-corner
+       values the method's (34) and (35) were still 19.5 to 26.4 % off,
+       because (24) is not met and the inverting input and the mirror
+       add poles. The model's wo and Q now come from the method's network
+       with those nodes added (doc/failures.rst, "Model bandwidth from
+       the method's equations").
+     - model_agreement row at every corner of signoff/driver.toml and
+       signoff/crossings.toml; model_bandwidth row and the pair_width
+       fault
    * - 7
      - The replica half adds its own random error. Four current sources
        of the buffer feed X and the diode node, and small sources at the

@@ -462,3 +462,54 @@ metal3 then met one bus only and was 0.4 by 0.4 um, which KLayout's
 m3.6 and Magic's met3.6 (0.24 um2) flagged in ``signoff run
 signoff/core.toml``. A column that meets one bus is now drawn at least
 0.8 um long.
+
+Model bandwidth from the method's equations
+-------------------------------------------
+
+The model's first parameters were the method's (33) to (35), with the
+total capacitance at X for Cgs6 and Cc, R1, R2 and CL measured at the
+corner. Its bandwidth was 19.5 to 26.4 % below the transistors' at tt,
+ss_hot and ff_cold (the model bench of signoff/driver.toml, 0.9 V out).
+Those equations hold only under the condition (24), and the operating
+point gives gm9/(Cc + Cy) at 0.36 to 0.44 of gm6/Cx. They also leave out
+the inverting input's 0.21 pF, which puts a pole near 55 MHz in the
+feedback path with R1 || R2, and the mirror's diode node D (0.27 pF on
+1/gm3), which delays the half of the pair's current that M1 carries.
+Each of these lowers the phase margin, so the transistors' Q is higher
+than (35) gives. Three more attempts followed, each measured at the
+same three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Attempt
+     - Error at tt, ss_hot, ff_cold
+     - Result
+   * - M1, (34) and (35) as they stand
+     - 23.4, 19.5, 26.4 %
+     - missed
+   * - M2, the method's network with INN and Y added, wo and Q of the
+       two-pole loop with the network's crossover and phase margin
+       (the relation of the method's Section 2)
+     - 14.2, 12.1, 15.8 %
+     - missed; the network's phase margin was 78 deg at tt against 72
+       deg from the loop bench
+   * - M3, M2 with the mirror node D
+     - 8.3, 6.3, 10.6 %
+     - missed at ff_cold; the network alone is within 3.4 %, and the
+       two-pole reduction gives away the rest
+   * - M4, M3's network, with wo and Q of the second-order response
+       that passes through the network's -3 dB point with the network's
+       phase there
+     - 2.9, 3.2, 1.8 %
+     - kept; 5.4 % at its worst (ss_cold) over the 19 corners
+       (``signoff sim signoff/crossings.toml model`` at every corner)
+
+The node capacitances are measured rather than summed from device
+parameters. The characterisation holds X, D, Y, INN and VOUT at their
+operating point with voltage sources and puts 1 V of AC on one at a
+time. At 1 MHz the Y probe read a negative capacitance, because the VCB
+filter's corner (near 0.7 MHz) makes the bias line move with Y and M9
+answers with a current in quadrature. The probes run at 10 MHz, near
+the bandwidth, where that line is held by its capacitor.

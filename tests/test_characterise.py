@@ -1,0 +1,118 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import characterise  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+NETS = {"inn": "inn", "inp": "vref_pin", "out": "vout", "vcb": "vcb", "vbn": "vbn", "vss": "0", "vdd": "vdd_pin"}
+
+
+def driver(cells_text):
+    subckts = characterise.read_subckts(cells_text)
+    subckts.update({name: body for name, body in characterise.read_subckts(
+        (ROOT / "spice/mahogany_driver.spice").read_text()).items() if name == "mahogany_driver"})
+    top = characterise.top_level(subckts, "opamp")
+    instances = [(line.split()[0], line.split()[1:-1], line.split()[-1], {}) for line in top]
+    return characterise.flatten(subckts, instances)
+
+
+class Roles(unittest.TestCase):
+    def setUp(self):
+        self.cells = (CASES / "model_driver_small.spice").read_text()
+
+    def test_devices_found_by_their_terminals(self):
+        found, models, x, y, d = characterise.roles(driver(self.cells), NETS)
+        self.assertEqual((x, y, d), ("xamp.x", "y", "xamp.d"))
+        self.assertEqual(found["m1"], ["xamp.x0", "xamp.x1"])
+        self.assertEqual(found["m3"], ["xamp.x3"])
+        self.assertEqual(found["m4"], ["xamp.x4"])
+        self.assertEqual(found["m5"], ["xamp.x5"])
+        self.assertEqual(found["m6"], ["xamp.x6", "xamp.x7"])
+        self.assertEqual(found["m7"], ["xamp.x8"])
+        self.assertEqual(found["m9"], ["xamp.x10"])
+        self.assertEqual(found["m10"], ["xamp.x11"])
+        self.assertEqual(models["xamp.x6"], "sky130_fd_pr__pfet_01v8_lvt")
+
+    def test_swapped_pair_inputs_fail(self):
+        swapped = dict(NETS, inn="vref_pin", inp="inn")
+        with self.assertRaisesRegex(MeasureError, "M6"):
+            characterise.roles(driver(self.cells), swapped)
+
+    def test_missing_device_fails(self):
+        cells = self.cells.replace("X6 VDD x OUT VDD", "X6 VDD x n1 VDD").replace("X7 OUT x VDD VDD", "X7 n1 x VDD VDD")
+        with self.assertRaisesRegex(MeasureError, "M6"):
+            characterise.roles(driver(cells), NETS)
+
+    def test_wrong_port_count_fails(self):
+        cells = self.cells.replace(".subckt feedback_network VIN INN VOUT Y VSS", ".subckt feedback_network VIN INN VOUT VSS")
+        with self.assertRaisesRegex(MeasureError, "ports"):
+            driver(cells)
+
+    def test_probe_copy_has_x_and_d_as_ports(self):
+        probe = characterise.probe_subckt(self.cells)
+        self.assertIn(".subckt opamp_probe VDD VSS INP INN OUT Y VBN VBP VCB PDB X D\n", probe)
+        self.assertTrue(probe.rstrip().endswith(".ends opamp_probe"))
+        with self.assertRaises(MeasureError):
+            characterise.probe_subckt(self.cells.replace(".subckt opamp ", ".subckt amplifier "))
+
+
+class Printed(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        path = Path(folder) / "run.log"
+        path.write_text(text)
+        return path
+
+    def test_values_read_by_name(self):
+        path = self.write("Doing analysis at TEMP = 27\ngm1 = 2.45e-04\ncx = 1.1e-12\nnoise = 3\n")
+        self.assertEqual(characterise.read_printed(path, ("gm1", "cx")), {"gm1": 2.45e-4, "cx": 1.1e-12})
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.read_printed(Path(tempfile.mkdtemp()) / "none.log", ("gm1",))
+
+    def test_garbled_missing_or_repeated_values_fail(self):
+        for text in ("gm1 = 2.4.5e-04\n", "gm1 = nan\n", "cx = 1e-12\n", "gm1 = 1\ngm1 = 2\n", ""):
+            with self.subTest(text=text), self.assertRaises(MeasureError):
+                characterise.read_printed(self.write(text), ("gm1",))
+
+
+class Tones(unittest.TestCase):
+    def write(self, text):
+        path = Path(tempfile.mkdtemp()) / "vvp.log"
+        path.write_text(text)
+        return path
+
+    def test_tones_read(self):
+        path = self.write("VCD info\ntone 1e6 2.0 180\ntone 2e6 1.9 170\ntone 4e6 1.5 150\ndone\n")
+        self.assertEqual(characterise.read_tones(path), ([1e6, 2e6, 4e6], [2.0, 1.9, 1.5]))
+
+    def test_garbled_or_short_tones_fail(self):
+        for text in ("tone 1e6 2.0\ntone 2e6 1.9 1\ntone 3e6 1 1\n", "tone 1e6 x 1\ntone 2e6 1 1\ntone 3e6 1 1\n",
+                     "tone 1e6 2 1\ntone 2e6 1 1\n", "tone -1e6 2 1\ntone 2e6 1 1\ntone 3e6 1 1\n"):
+            with self.subTest(text=text), self.assertRaises(MeasureError):
+                characterise.read_tones(self.write(text))
+        with self.assertRaises(MeasureError):
+            characterise.read_tones(Path(tempfile.mkdtemp()) / "none.log")
+
+
+class Error(unittest.TestCase):
+    def test_error_is_relative_to_the_transistors_in_both_directions(self):
+        self.assertAlmostEqual(characterise.error_pct(11e6, 10e6), 10.0)
+        self.assertAlmostEqual(characterise.error_pct(9e6, 10e6), 10.0)
+        self.assertAlmostEqual(characterise.error_pct(10e6, 11e6), 100 / 11)
+
+    def test_bandwidth_of_zero_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.error_pct(0.0, 10e6)
+
+
+if __name__ == "__main__":
+    unittest.main()
