@@ -272,12 +272,91 @@ def function(folder):
     }
 
 
+# POWER-DOWN AND WAKE-UP
+
+WAKE_LEVELS = ("1v4", "0v4")  # output levels once awake
+POWERDOWN_WINDOW = (10e-6, 19e-6)
+WAKE_STRETCH = 200e-9  # end of the run that gives the final value
+WAKE_QUIET = 5e-6  # in the band at least this long before the data end
+LEVEL_TOLERANCE = 0.05  # V, output against VIN asleep and against -2 x input awake
+
+
+def wake_run(table, path):
+    time = column(table, "time", path)
+    pin = column(table, "i(vpin_meter)", path)
+    bias = column(table, "i(vbias_meter)", path)
+    pd = column(table, "v(pd)", path)
+    vin = column(table, "v(vin_pin)", path)
+    vref = column(table, "v(vref_pin)", path)
+    vout = column(table, "v(vout)", path)
+    check_time(time, path)
+
+    start, stop = POWERDOWN_WINDOW
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"{path}: data from {time[0]:.6g} to {time[-1]:.6g} s miss the power-down window")
+
+    # PD edge
+    high = average(time, pd, start, stop)
+    if high < MIN_SWING:
+        raise MeasureError(f"{path}: PD is at {high:.3g} V in the power-down window, not high")
+    falling = crossings(time, pd, high / 2, -1)
+    if len(falling) != 1:
+        raise MeasureError(f"{path}: {len(falling)} falling PD edges, expected 1")
+    edge = falling[0]
+    if edge <= stop:
+        raise MeasureError(f"{path}: PD falls at {edge:.6g} s, inside the power-down window")
+
+    # Asleep, the output must sit at VIN, or the wake-up below times nothing.
+    away = average(time, [abs(out - into) for out, into in zip(vout, vin)], start, stop)
+    if away > LEVEL_TOLERANCE:
+        raise MeasureError(f"{path}: output is {away * 1e3:.1f} mV from VIN in power-down")
+    current = average(time, pin, start, stop)
+    bias_current = average(time, bias, start, stop)
+
+    # Final level
+    end = time[-1]
+    if end - edge < WAKE_QUIET + WAKE_STRETCH:
+        raise MeasureError(f"{path}: data end only {(end - edge) * 1e9:.0f} ns after PD falls")
+    final = average(time, vout, end - WAKE_STRETCH, end)
+    expected = vref[-1] - 2 * (vin[-1] - vref[-1])
+    if abs(final - expected) > LEVEL_TOLERANCE:
+        raise MeasureError(f"{path}: output ends at {final:.4g} V, {expected:.4g} V expected, amplifier not awake")
+
+    seconds = settling_time(time, vout, edge, end, final)
+    if seconds > end - edge - WAKE_QUIET:
+        raise MeasureError(
+            f"{path}: output settles {seconds * 1e9:.0f} ns after PD falls, "
+            f"less than {WAKE_QUIET * 1e9:.0f} ns before the data end"
+        )
+    return {"idd": current, "ibias": bias_current, "wakeup": seconds}
+
+
+def powerdown(folder):
+    runs = {}
+    for level in WAKE_LEVELS:
+        table, path = load(folder, f"powerdown_{level}")
+        runs[level] = wake_run(table, path)
+
+    slowest = max(WAKE_LEVELS, key=lambda level: runs[level]["wakeup"])
+    highest = max(WAKE_LEVELS, key=lambda level: runs[level]["idd"])
+    figures = {
+        "wakeup_ns": runs[slowest]["wakeup"] * 1e9,
+        "idd_pd_ua": runs[highest]["idd"] * 1e6,
+        "ibias_pd_ua": runs[highest]["ibias"] * 1e6,
+    }
+    for level in WAKE_LEVELS:
+        figures[f"wakeup_ns_{level}"] = runs[level]["wakeup"] * 1e9
+        figures[f"idd_pd_ua_{level}"] = runs[level]["idd"] * 1e6
+    return figures
+
+
 MEASURES = {
     "gain": gain,
     "offset": offset,
     "supply": supply,
     "settle": settle,
     "function": function,
+    "powerdown": powerdown,
 }
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import math
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -343,6 +344,151 @@ class FunctionTest(Folder):
         columns["v(reset)"] = [1.8] * len(columns["time"])
         with self.assertRaises(MeasureError):
             self.run_function(columns)
+
+
+# POWER-DOWN AND WAKE-UP
+
+PD_FALL = 20e-6
+LN_WAKE = math.log(0.75 / BAND)  # the output moves 0.75 V on wake-up
+WAKE_COLUMNS = ("time", "i(vpin_meter)", "i(vbias_meter)", "v(pd)", "v(vin_pin)", "v(vref_pin)", "v(vout)")
+
+
+def wake_grid(stop):
+    """20 ns steps while nothing moves, 1 ns around the wake-up."""
+    time = grid(0, 19.9e-6, 20e-9)[:-1] + grid(19.9e-6, 26e-6, 1e-9)[:-1] + grid(26e-6, 30e-6, 20e-9)
+    return [now for now in time if now <= stop]
+
+
+def wake_waveforms(vin, current, tau, delay=0.0, edge_time=1e-9, fall=PD_FALL, stop=30e-6, rising=False):
+    """Supply ramp with PD high, a known current asleep, and a first-order wake-up from the PD 50 % point."""
+    final = 0.9 - 2 * (vin - 0.9)
+    middle = fall + edge_time / 2
+    columns = {name: [] for name in WAKE_COLUMNS}
+    for now in wake_grid(stop):
+        supply = ramp(now, 0, 1e-6, 0, 1.8)
+        if rising:
+            pd = ramp(now, fall, edge_time, 0, supply)
+        else:
+            pd = ramp(now, fall, edge_time, supply, 0)
+
+        if now < 5e-6:
+            pin = 50e-9
+        elif now < middle:
+            pin = current
+        else:
+            pin = 170e-6
+
+        since = now - middle
+        if since <= delay:
+            vout = vin
+        else:
+            vout = final + (vin - final) * math.exp(-(since - delay) / tau)
+        for name, value in zip(WAKE_COLUMNS, (now, pin, 10e-6, pd, vin, 0.9, vout)):
+            columns[name].append(value)
+    return columns
+
+
+class PowerdownTest(Folder):
+    def run_powerdown(self, high, low):
+        write_table(self.folder, "powerdown_1v4", high)
+        write_table(self.folder, "powerdown_0v4", low)
+        return measure_time.powerdown(self.folder)
+
+    def test_known_wakeup_and_current(self):
+        figures = self.run_powerdown(
+            wake_waveforms(0.65, 1.5e-9, 300e-9, delay=400e-9),
+            wake_waveforms(1.15, 2.5e-9, 200e-9, delay=300e-9),
+        )
+        slow = 400 + 300 * LN_WAKE
+        fast = 300 + 200 * LN_WAKE
+        self.assertAlmostEqual(figures["wakeup_ns_1v4"], slow, delta=0.2)
+        self.assertAlmostEqual(figures["wakeup_ns_0v4"], fast, delta=0.2)
+        self.assertAlmostEqual(figures["wakeup_ns"], slow, delta=0.2)
+        self.assertAlmostEqual(figures["idd_pd_ua_1v4"], 1.5e-3, delta=1e-9)
+        self.assertAlmostEqual(figures["idd_pd_ua_0v4"], 2.5e-3, delta=1e-9)
+        self.assertAlmostEqual(figures["idd_pd_ua"], 2.5e-3, delta=1e-9)
+        self.assertAlmostEqual(figures["ibias_pd_ua"], 10, delta=1e-9)
+
+    def test_worst_in_either_order(self):
+        figures = self.run_powerdown(
+            wake_waveforms(0.65, 2.5e-9, 200e-9, delay=300e-9),
+            wake_waveforms(1.15, 1.5e-9, 300e-9, delay=400e-9),
+        )
+        slow = 400 + 300 * LN_WAKE
+        self.assertAlmostEqual(figures["wakeup_ns_0v4"], slow, delta=0.2)
+        self.assertAlmostEqual(figures["wakeup_ns"], slow, delta=0.2)
+        self.assertAlmostEqual(figures["idd_pd_ua_1v4"], 2.5e-3, delta=1e-9)
+        self.assertAlmostEqual(figures["idd_pd_ua"], 2.5e-3, delta=1e-9)
+
+    def test_timed_from_pd_midpoint(self):
+        # A 10 ns PD edge puts its 50 % point 5 ns after its start.
+        figures = self.run_powerdown(
+            wake_waveforms(0.65, 1e-9, 250e-9, edge_time=10e-9),
+            wake_waveforms(1.15, 1e-9, 250e-9, edge_time=10e-9),
+        )
+        self.assertAlmostEqual(figures["wakeup_ns"], 250 * LN_WAKE, delta=0.2)
+
+    def test_rising_pd_edge_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_powerdown(
+                wake_waveforms(0.65, 1e-9, 250e-9, rising=True),
+                wake_waveforms(1.15, 1e-9, 250e-9, rising=True),
+            )
+
+    def test_pd_edge_inside_window_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_powerdown(
+                wake_waveforms(0.65, 1e-9, 250e-9, fall=15e-6),
+                wake_waveforms(1.15, 1e-9, 250e-9, fall=15e-6),
+            )
+
+    def test_output_never_asleep_fails(self):
+        awake = wake_waveforms(0.65, 1e-9, 250e-9)
+        awake["v(vout)"] = [1.4] * len(awake["time"])
+        with self.assertRaises(MeasureError):
+            self.run_powerdown(awake, wake_waveforms(1.15, 1e-9, 250e-9))
+
+    def test_output_never_awake_fails(self):
+        asleep = wake_waveforms(1.15, 1e-9, 250e-9)
+        asleep["v(vout)"] = [1.15] * len(asleep["time"])
+        with self.assertRaises(MeasureError):
+            self.run_powerdown(wake_waveforms(0.65, 1e-9, 250e-9), asleep)
+
+    def test_slow_output_fails(self):
+        # 2 us takes 14.6 us into the band, past the end of the run.
+        with self.assertRaises(MeasureError):
+            self.run_powerdown(wake_waveforms(0.65, 1e-9, 2e-6), wake_waveforms(1.15, 1e-9, 250e-9))
+
+    def test_window_outside_data_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_powerdown(
+                wake_waveforms(0.65, 1e-9, 250e-9, fall=16e-6, stop=18e-6),
+                wake_waveforms(1.15, 1e-9, 250e-9, fall=16e-6, stop=18e-6),
+            )
+
+    def test_missing_table_fails(self):
+        write_table(self.folder, "powerdown_1v4", wake_waveforms(0.65, 1e-9, 250e-9))
+        with self.assertRaises(MeasureError):
+            measure_time.powerdown(self.folder)
+
+    def test_missing_column_fails(self):
+        columns = wake_waveforms(1.15, 1e-9, 250e-9)
+        del columns["i(vpin_meter)"]
+        with self.assertRaises(MeasureError):
+            self.run_powerdown(wake_waveforms(0.65, 1e-9, 250e-9), columns)
+
+    def test_garbled_table_exits_nonzero(self):
+        write_table(self.folder, "powerdown_1v4", wake_waveforms(0.65, 1e-9, 250e-9))
+        shutil.copy(ROOT / "tests" / "cases" / "powerdown_garbled.txt", Path(self.folder) / "powerdown_0v4.txt")
+        result = subprocess.run(
+            [sys.executable, str(ROOT / "bench" / "measure_time.py"), "powerdown", self.folder],
+            capture_output=True,
+            text=True,
+            cwd=ROOT,
+        )
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("powerdown_0v4.txt:4:", result.stderr)
 
 
 # COMMAND LINE
