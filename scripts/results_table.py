@@ -18,32 +18,34 @@ class TableError(Exception):
 
 # SPECIFICATION
 
-def read_rows(path):
-    try:
-        with open(path, "rb") as handle:
-            entries = tomllib.load(handle).get("spec", [])
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
-    if not entries:
-        raise TableError(f"{path}: no [[spec]] row")
-
+def read_rows(paths):
+    """The [[spec]] rows of each TOML file, in order; a name may appear once in all of them."""
     rows = {}
-    for entry in entries:
-        name = entry.get("name", "")
-        if not name or name in rows:
-            raise TableError(f"{path}: a [[spec]] row has no name of its own ({name!r})")
-        rows[name] = {
-            "min": float(entry["min"]) if "min" in entry else None,
-            "max": float(entry["max"]) if "max" in entry else None,
-            "unit": entry.get("unit", ""),
-            "statistic": entry.get("statistic", "worst"),
-            "stretch": bool(entry.get("stretch", False)),
-            "values": [],
-            "crossings": [],
-            "netlists": set(),
-        }
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                entries = tomllib.load(handle).get("spec", [])
+        except OSError as error:
+            raise TableError(f"{path}: {error.strerror}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise TableError(f"{path}: {error}") from None
+        if not entries:
+            raise TableError(f"{path}: no [[spec]] row")
+
+        for entry in entries:
+            name = entry.get("name", "")
+            if not name or name in rows:
+                raise TableError(f"{path}: a [[spec]] row has no name of its own ({name!r})")
+            rows[name] = {
+                "min": float(entry["min"]) if "min" in entry else None,
+                "max": float(entry["max"]) if "max" in entry else None,
+                "unit": entry.get("unit", ""),
+                "statistic": entry.get("statistic", "worst"),
+                "stretch": bool(entry.get("stretch", False)),
+                "values": [],
+                "crossings": [],
+                "netlists": set(),
+            }
     return rows
 
 
@@ -166,8 +168,8 @@ def table_line(name, row, crossings):
     return "| " + " | ".join(cell.replace("|", r"\|") for cell in cells) + " |"
 
 
-def build(values_path, limits_path, run, crossings_path=None):
-    rows = read_rows(limits_path)
+def build(values_path, limits_paths, run, crossings_path=None):
+    rows = read_rows(limits_paths)
     read_values(values_path, rows)
     head = ["Row", "Limit", "Worst", "Corner"]
     if crossings_path:
@@ -188,8 +190,9 @@ def main():
     parser = argparse.ArgumentParser(description="Markdown table of a signoff run's spec/values.csv")
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--run", required=True, help="the run, as it is to be named above the table")
-    parser.add_argument("--limits", default=ROOT / "signoff" / "driver.limits.toml", type=Path,
-                        help="the TOML file that holds the [[spec]] rows")
+    parser.add_argument("--limits", nargs="+", type=Path,
+                        default=[ROOT / "signoff" / "driver.limits.toml", ROOT / "signoff" / "driver.toml"],
+                        help="the TOML files that hold the [[spec]] rows, the locked limits first")
     parser.add_argument("--crossings", help="spec/values.csv of a run that adds corners, shown beside the first")
     args = parser.parse_args()
     try:

@@ -195,6 +195,7 @@ class Failures(unittest.TestCase):
 class ProjectLimits(unittest.TestCase):
     def test_default_limits_cover_every_row(self):
         entries = tomllib.loads((ROOT / "signoff" / "driver.limits.toml").read_text())["spec"]
+        entries += tomllib.loads((ROOT / "signoff" / "driver.toml").read_text())["spec"]
         first = entries[0]
         with tempfile.TemporaryDirectory() as folder:
             values = Path(folder) / "values.csv"

@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import json
+import math
+import re
+import statistics
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = ".. BEGIN GENERATED TABLE"
+END = ".. END GENERATED TABLE"
+EXTRACTED = "extracted"
+MODEL = "model"
+LOGS = ("post.log", "run.log", "command.log")
+TYPICAL = "tt"
+
+# label, bench, figure, unit, netlist, specification limit
+FIGURES = (
+    ("Closed-loop gain (10 mismatch samples a corner)", "gain", "gain", "V/V", EXTRACTED, "-2.02 to -1.98"),
+    ("Gain error against -2", "gain", "gain_error_pct", "%", EXTRACTED, "-1 to 1"),
+    ("-3 dB bandwidth (worst output level)", "ac", "bw_mhz", "MHz", EXTRACTED, "at least 8"),
+    ("Peaking", "ac", "peaking_db", "dB", EXTRACTED, "at most 1"),
+    ("Phase margin", "loop", "phase_margin_deg", "deg", EXTRACTED, "at least 45"),
+    ("Gain margin", "loop", "gain_margin_db", "dB", EXTRACTED, "at least 10"),
+    ("Loop gain B·A0 (least output level)", "loop", "loop_gain", "V/V", EXTRACTED, ""),
+    ("Settling to 0.1 %, 0.9 to 1.4 V", "settle", "settling_edge1_ns", "ns", EXTRACTED, "at most 300"),
+    ("Settling to 0.1 %, 1.4 to 0.9 V", "settle", "settling_edge2_ns", "ns", EXTRACTED, "at most 300"),
+    ("Settling to 0.1 %, 0.9 to 0.4 V", "settle", "settling_edge3_ns", "ns", EXTRACTED, "at most 300"),
+    ("Settling to 0.1 %, 0.4 to 0.9 V", "settle", "settling_edge4_ns", "ns", EXTRACTED, "at most 300"),
+    ("Slew rate, rising", "model", "slew_rise_v_us", "V/us", MODEL, ""),
+    ("Slew rate, falling", "model", "slew_fall_v_us", "V/us", MODEL, ""),
+    ("Supply rejection at 1 MHz", "psrr", "psrr_db", "dB", EXTRACTED, "at least 30"),
+    ("Input offset, systematic", "loop", "offset_systematic_mv", "mV", EXTRACTED, ""),
+    ("Output noise, 1 Hz to 10 MHz (.noise estimate)", "noise", "noise_uvrms", "uVrms", EXTRACTED, "at most 350"),
+    ("Supply current, on (VDD and IBIAS)", "supply", "idd_ua", "uA", EXTRACTED, "at most 300 at tt"),
+    ("Supply current, power-down (VDD pin)", "powerdown", "idd_pd_ua", "uA", EXTRACTED, "at most 1 (own)"),
+    ("Wake-up from PD release to 0.5 mV", "powerdown", "wakeup_ns", "ns", EXTRACTED, "at most 5000 (own)"),
+    ("Output, least with the input overdriven", "model", "vout_min_v", "V", EXTRACTED, ""),
+    ("Output, most with the input overdriven", "model", "vout_max_v", "V", EXTRACTED, ""),
+    ("-3 dB bandwidth of the model", "model", "bw_model_mhz", "MHz", MODEL, "at least 8 (own)"),
+    ("Model against transistors, -3 dB bandwidth", "model", "bw_error_pct", "%", MODEL, "at most 10"),
+)
+SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# RUN OUTPUTS
+
+def printed(folder):
+    """Figures that a run's logs print as 'name = number'."""
+    values = {}
+    found = False
+    for name in LOGS:
+        path = folder / name
+        if not path.is_file():
+            continue
+        found = True
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"\s*([a-z]\w*) = (\S+)\s*", line)
+            if not match:
+                continue
+            try:
+                value = float(match[2])
+            except ValueError:
+                continue
+            if math.isfinite(value):
+                values.setdefault(match[1], value)
+    if not found:
+        raise DatasheetError(f"{folder}: no log of a run")
+    return values
+
+
+def collect(spec_folders, bench, figure):
+    """Values of one figure by corner, over every run folder of the bench."""
+    by_corner = {}
+    for spec in spec_folders:
+        folder = spec / bench
+        if not folder.is_dir():
+            continue
+        for run in sorted(folder.iterdir()):
+            if not run.is_dir():
+                continue
+            values = printed(run)
+            name = "gain" if figure == "gain_error_pct" else figure
+            if name not in values:
+                raise DatasheetError(f"{run}: the bench printed no {name}")
+            value = values[name]
+            if figure == "gain_error_pct":
+                value = (abs(value) - 2) / 2 * 100
+            match = SAMPLE.match(run.name)
+            corner = match[1] if match else run.name
+            by_corner.setdefault(corner, []).append(value)
+    if not by_corner:
+        raise DatasheetError(f"no run of bench {bench} in {', '.join(str(spec) for spec in spec_folders)}")
+    return by_corner
+
+
+def summary(by_corner):
+    """Least, typical and largest value, and the corners of the two extremes."""
+    every = [(value, corner) for corner, values in by_corner.items() for value in values]
+    least = min(every, key=lambda pair: (pair[0], pair[1]))
+    most = max(every, key=lambda pair: (pair[0], pair[1]))
+    typical = statistics.fmean(by_corner[TYPICAL]) if TYPICAL in by_corner else None
+    return least, typical, most, len(by_corner)
+
+
+def offset_sigma(values_csv):
+    try:
+        with open(values_csv, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DatasheetError(f"{values_csv}: {error.strerror}") from None
+    for row in rows:
+        if row.get("row") == "offset" and "sigma" in row.get("where", ""):
+            try:
+                return float(row["value"]), row["where"]
+            except ValueError:
+                raise DatasheetError(f"{values_csv}: offset value {row['value']!r} is not a number") from None
+    raise DatasheetError(f"{values_csv}: no offset sigma")
+
+
+def layout(report_path):
+    try:
+        report = json.loads(Path(report_path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise DatasheetError(f"{report_path}: {error}") from None
+    figures, checks = report.get("figures", {}), report.get("checks", {})
+    try:
+        area = figures["opamp.area_um2"] + figures["feedback_network.area_um2"]
+        status = {check: checks[check]["status"] for check in ("drc", "lvs")}
+    except KeyError as error:
+        raise DatasheetError(f"{report_path}: no {error.args[0]}") from None
+    return area, status
+
+
+# TABLE
+
+def number(value):
+    if value is None:
+        return ""
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
+
+
+def table(spec_folders, values_csv, core_report):
+    lines = []
+    for label, bench, figure, unit, netlist, limit in FIGURES:
+        least, typical, most, corners = summary(collect(spec_folders, bench, figure))
+        lines.append((label, number(least[0]), number(typical), number(most[0]), unit, netlist,
+                      f"{corners} corners" if corners > 1 else least[1], limit))
+
+    sigma, where = offset_sigma(values_csv)
+    lines.append(("Input offset, sigma (30 mismatch samples)", "", number(sigma), "", "mV", EXTRACTED,
+                  where.split(",")[0], "at most 4"))
+    area, status = layout(core_report)
+    lines.append(("Core area (opamp and feedback_network)", "", number(area), "", "um2", "layout", "", ""))
+    for check in ("drc", "lvs"):
+        lines.append((f"{check.upper()} of the two drawn cells", "", status[check], "", "", "layout", "", ""))
+    return lines
+
+
+def render(lines, run):
+    header = ("Figure", "Min", "Typ", "Max", "Unit", "Netlist", "Over", "Limit")
+    rows = [header] + [tuple(str(cell) for cell in line) for line in lines]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    text = [f".. Generated by scripts/datasheet.py from {run}. Do not edit by hand.", "", rule,
+            " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    text += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    text.append(rule)
+    return "\n".join(text)
+
+
+def splice(document, generated):
+    text = document.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise DatasheetError(f"{document}: needs one '{BEGIN}' line and one '{END}' line after it")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    document.write_text(f"{head}{BEGIN}\n\n{generated}\n\n{END}{tail}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet table from the outputs of the sign-off runs")
+    parser.add_argument("--spec", nargs="+", type=Path, required=True, help="spec folders of the runs, driver first")
+    parser.add_argument("--core", type=Path, required=True, help="report.json of the core run")
+    parser.add_argument("--run", required=True, help="the runs, named as they were made")
+    parser.add_argument("--document", type=Path, help="document whose generated table is replaced")
+    args = parser.parse_args(argv)
+    if not args.run.strip():
+        parser.error("--run is empty")
+    try:
+        for spec in args.spec:
+            if not spec.is_dir():
+                raise DatasheetError(f"{spec}: no such folder")
+        generated = render(table(args.spec, args.spec[0] / "values.csv", args.core), args.run)
+        if args.document:
+            splice(args.document, generated)
+        else:
+            print(generated)
+    except DatasheetError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure_frequency  # noqa: E402
+import measure_time  # noqa: E402
+from waveform import MeasureError, column, read_table  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+BENCHES = ("ac", "loop", "settle", "function")
+LEVEL = "0v9"  # output level of the ac and loop curves
+FUNCTION_CORNER = "tt"
+STEP_WINDOW = (0.25e-6, 1.0e-6)  # shown before and after the worst edge
+PLOTS = ("closed_loop", "loop_gain", "step", "function")
+
+
+# FOLDERS
+
+def corner_folder(spec, bench, corner):
+    bench_folder = os.path.join(spec, bench)
+    if not os.path.isdir(bench_folder):
+        raise MeasureError(f"{bench_folder}: no such bench folder")
+    folder = os.path.join(bench_folder, corner)
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: no such corner folder")
+    return folder
+
+
+# CLOSED LOOP
+
+def closed_loop_curve(folder):
+    path = os.path.join(folder, f"ac_{LEVEL}.txt")
+    table = read_table(path)
+    freqs = measure_frequency.frequencies(table, path)
+    output, source = column(table, "v(vout)", path), column(table, "v(vin_pin)", path)
+    transfer = [out / into for out, into in zip(output, source)]
+    gain = measure_frequency.decibels(transfer, path)
+    bandwidth, _ = measure_frequency.closed_loop(freqs, transfer, path)
+    return {
+        "freqs": freqs,
+        "gain_db": gain,
+        "bandwidth_hz": bandwidth,
+        "half_power_db": gain[0] - measure_frequency.HALF_POWER_DB,
+    }
+
+
+# LOOP GAIN
+
+def loop_curve(folder):
+    # measure_frequency.loop reads the probe runs the same way but keeps no
+    # curve, so its reading is repeated here around the shared arithmetic.
+    runs = []
+    for run in ("voltage", "current"):
+        path = os.path.join(folder, f"loop_{LEVEL}_{run}.txt")
+        table = read_table(path)
+        probe = list(zip(column(table, "v(inn_fb)", path), column(table, "i(vprobe)", path)))
+        runs.append((path, measure_frequency.frequencies(table, path), probe))
+    (path, freqs, voltage_run), (other, other_freqs, current_run) = runs
+    if len(freqs) != len(other_freqs) or any(abs(a - b) > 1e-9 * a for a, b in zip(freqs, other_freqs)):
+        raise MeasureError(f"{path} and {other} have different frequencies")
+
+    loop = measure_frequency.tian_loop_gain(voltage_run, current_run)
+    phase_margin, gain_margin = measure_frequency.margins(freqs, loop, path)
+    return {
+        "freqs": freqs,
+        "gain_db": measure_frequency.decibels(loop, path),
+        "phase_deg": measure_frequency.unwrapped_degrees(loop),
+        "phase_margin_deg": phase_margin,
+        "gain_margin_db": gain_margin,
+    }
+
+
+# STEP
+
+def worst_corner(settling):
+    """Corner with the longest settling time, the first in order on a tie."""
+    if not settling:
+        raise MeasureError("no settling times to compare")
+    return max(settling, key=settling.get)
+
+
+def step_curve(folder, figures):
+    """The slowest edge of a settle table that measure_time.settle gave figures for."""
+    path = os.path.join(folder, "settle.txt")
+    table = read_table(path)
+    time = column(table, "time", path)
+    vin = column(table, "v(vin_pin)", path)
+    vout = column(table, "v(vout)", path)
+    edges = measure_time.input_edges(time, vin)
+    edge = edges[figures["settling_worst_edge"] - 1][0]
+
+    before, after = STEP_WINDOW
+    shown = [index for index, now in enumerate(time) if edge - before <= now <= edge + after]
+    return {
+        "time": [time[index] for index in shown],
+        "vin": [vin[index] for index in shown],
+        "vout": [vout[index] for index in shown],
+        "edge_s": edge,
+        "settling_ns": figures["settling_ns"],
+    }
+
+
+# SAMPLED FUNCTION
+
+def function_curve(folder):
+    path = os.path.join(folder, "function.txt")
+    figures = measure_time.function(folder)
+    table = read_table(path)
+    vin = column(table, "v(vin_pin)", path)
+    vref = column(table, "v(vref_pin)", path)
+    return {
+        "time": column(table, "time", path),
+        "sample": column(table, "v(sample)", path),
+        "ideal": [ref - 2 * (into - ref) for into, ref in zip(vin, vref)],
+        "error_mv": figures["error_mv"],
+    }
+
+
+# ALL DATA
+
+def collect(spec):
+    if not os.path.isdir(spec):
+        raise MeasureError(f"{spec}: no such folder")
+
+    closed_loop = {corner: closed_loop_curve(corner_folder(spec, "ac", corner)) for corner in CORNERS}
+    loop = {corner: loop_curve(corner_folder(spec, "loop", corner)) for corner in CORNERS}
+
+    settle = {corner: measure_time.settle(corner_folder(spec, "settle", corner)) for corner in CORNERS}
+    settling = {corner: figures["settling_ns"] for corner, figures in settle.items()}
+    step_corner = worst_corner(settling)
+    step = step_curve(corner_folder(spec, "settle", step_corner), settle[step_corner])
+
+    function = function_curve(corner_folder(spec, "function", FUNCTION_CORNER))
+    return {
+        "closed_loop": closed_loop,
+        "loop_gain": loop,
+        "step": {"corner": step_corner, "settling": settling, **step},
+        "function": {"corner": FUNCTION_CORNER, **function},
+    }
+
+
+# DRAWING
+
+def figure(pyplot, run, rows=1):
+    # 6.4 x 4 in at 100 dpi gives the 640 x 400 pixels of the doc pictures
+    fig, axes = pyplot.subplots(rows, 1, figsize=(6.4, 4.0), dpi=100, sharex=True, squeeze=False)
+    fig.text(0.01, 0.01, f"Generated by scripts/datasheet_plots.py from {run}", fontsize=6, color="0.4")
+    return fig, [row[0] for row in axes]
+
+
+def draw_closed_loop(pyplot, data, run):
+    fig, (axis,) = figure(pyplot, run)
+    for corner, curve in data.items():
+        line, = axis.semilogx([f / 1e6 for f in curve["freqs"]], curve["gain_db"],
+                              label=f"{corner} ({curve['bandwidth_hz'] / 1e6:.1f} MHz)")
+        axis.plot(curve["bandwidth_hz"] / 1e6, curve["half_power_db"], "o", color=line.get_color(), markersize=4)
+    level = data["tt"]["half_power_db"]
+    axis.axhline(level, color="0.3", linestyle="--", linewidth=0.8)
+    axis.annotate("-3 dB", (1.5e-2, level), textcoords="offset points", xytext=(0, 3), fontsize=8)
+    axis.set_xlim(1e-2, 1e3)
+    axis.set_ylim(-30, 12)
+    axis.set_xlabel("Frequency (MHz)")
+    axis.set_ylabel("|VOUT/VIN| (dB)")
+    axis.set_title(f"Closed-loop response, output at {LEVEL.replace('v', '.')} V", fontsize=10)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    return fig
+
+
+def draw_loop_gain(pyplot, data, run):
+    fig, (magnitude, phase) = figure(pyplot, run, rows=2)
+    for corner, curve in data.items():
+        freqs = curve["freqs"]
+        magnitude.semilogx(freqs, curve["gain_db"], linewidth=1,
+                           label=f"{corner} (PM {curve['phase_margin_deg']:.1f} deg, "
+                                 f"GM {curve['gain_margin_db']:.1f} dB)")
+        phase.semilogx(freqs, curve["phase_deg"], linewidth=1)
+    magnitude.axhline(0, color="0.3", linewidth=0.8)
+    phase.axhline(-180, color="0.3", linewidth=0.8)
+    magnitude.set_ylabel("Gain (dB)")
+    magnitude.set_title(f"Loop gain, output at {LEVEL.replace('v', '.')} V", fontsize=10)
+    magnitude.legend(fontsize=6, loc="lower left")
+    magnitude.set_ylim(-80, 70)
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    phase.set_xlim(100, 1e9)
+    phase.set_ylim(-270, 20)
+    phase.set_yticks([-270, -180, -90, 0])
+    for axis in (magnitude, phase):
+        axis.grid(True, which="both", linewidth=0.3)
+    return fig
+
+
+def draw_step(pyplot, data, run):
+    fig, (into, out) = figure(pyplot, run, rows=2)
+    time = [(now - data["edge_s"]) * 1e9 for now in data["time"]]
+    into.plot(time, data["vin"], color="tab:gray", linewidth=1)
+    out.plot(time, data["vout"], color="tab:blue", linewidth=1)
+    out.axvline(data["settling_ns"], color="tab:red", linestyle=":", linewidth=1)
+    out.annotate(f"settled to 0.5 mV after {data['settling_ns']:.0f} ns", (data["settling_ns"], 0.5),
+                 xycoords=("data", "axes fraction"), textcoords="offset points", xytext=(4, 0), fontsize=8)
+    into.set_ylabel("VIN (V)")
+    into.set_title(f"Slowest step, {data['corner']}", fontsize=10)
+    out.set_ylabel("VOUT (V)")
+    out.set_xlabel("Time from the input edge (ns)")
+    for axis in (into, out):
+        axis.grid(True, linewidth=0.3)
+    return fig
+
+
+def draw_function(pyplot, data, run):
+    fig, (axis,) = figure(pyplot, run)
+    time = [now * 1e6 for now in data["time"]]
+    axis.plot(time, data["sample"], color="tab:blue", linewidth=1, label="V(sample)")
+    axis.plot(time, data["ideal"], color="tab:orange", linestyle="--", linewidth=1,
+              label="VREF - 2 (VIN - VREF)")
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("Voltage (V)")
+    axis.set_title(f"Sampled staircase at {data['corner']}, largest error {data['error_mv']:.2f} mV",
+                   fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8, loc="lower right")
+    return fig
+
+
+DRAW = {
+    "closed_loop": draw_closed_loop,
+    "loop_gain": draw_loop_gain,
+    "step": draw_step,
+    "function": draw_function,
+}
+
+
+def write_plots(data, run, out):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    # Draw every picture to a scratch name first and rename them together at
+    # the end, so a failure while drawing leaves the old set in place.
+    written = []
+    try:
+        for name in PLOTS:
+            fig = DRAW[name](pyplot, data[name], run)
+            fig.tight_layout(rect=(0, 0.03, 1, 1))
+            scratch = os.path.join(out, f".{name}.png.part")
+            fig.savefig(scratch, format="png", dpi=100)
+            pyplot.close(fig)
+            written.append((scratch, os.path.join(out, f"{name}.png")))
+    except BaseException:
+        for scratch, _ in written:
+            os.remove(scratch)
+        raise
+    for scratch, png in written:
+        os.replace(scratch, png)
+    return [png for _, png in written]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet plots from the BENCH/CORNER/ tables of a sign-off run.")
+    parser.add_argument("spec", metavar="SPEC_FOLDER", help="folder of BENCH/CORNER/ folders, such as build/signoff/driver/spec")
+    parser.add_argument("--run", required=True, help="the run that made the tables, printed under each plot")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNG files")
+    args = parser.parse_args(argv)
+    if not args.run.strip():
+        parser.error("--run is empty")
+    if not os.path.isdir(args.out):
+        parser.error(f"{args.out}: no such folder")
+
+    # Every table is read and checked before the first plot is drawn, so a
+    # missing or broken table leaves doc/ as it was.
+    try:
+        data = collect(args.spec)
+    except MeasureError as error:
+        print(f"error: {error}; no plot written", file=sys.stderr)
+        return 1
+
+    for png in write_plots(data, args.run.strip(), args.out):
+        print(f"wrote {os.path.relpath(png)} ({os.path.getsize(png) // 1024} kB)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+import json
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+
+def run(spec, bench, folder, text, log="post.log"):
+    path = spec / bench / folder
+    path.mkdir(parents=True, exist_ok=True)
+    (path / log).write_text(text)
+
+
+class Collect(unittest.TestCase):
+    def setUp(self):
+        self.spec = Path(tempfile.mkdtemp()) / "spec"
+
+    def test_least_typical_and_most_over_corners(self):
+        for corner, value in (("tt", 12.0), ("ss_hot", 9.0), ("ff_cold", 18.0)):
+            run(self.spec, "ac", corner, f"bw_mhz = {value}\npeaking_db = 0\n")
+        least, typical, most, corners = datasheet.summary(datasheet.collect([self.spec], "ac", "bw_mhz"))
+        self.assertEqual(least, (9.0, "ss_hot"))
+        self.assertEqual(most, (18.0, "ff_cold"))
+        self.assertEqual((typical, corners), (12.0, 3))
+
+    def test_extremes_in_both_orders(self):
+        for values in (((1.0, 3.0)), ((3.0, 1.0))):
+            spec = Path(tempfile.mkdtemp()) / "spec"
+            for corner, value in zip(("ss_cold", "ff_hot"), values):
+                run(spec, "loop", corner, f"loop_gain = {value}\n")
+            least, _, most, _ = datasheet.summary(datasheet.collect([spec], "loop", "loop_gain"))
+            self.assertEqual(least[0], 1.0)
+            self.assertEqual(most[0], 3.0)
+            self.assertEqual(least[1], "ss_cold" if values[0] == 1.0 else "ff_hot")
+
+    def test_samples_count_for_their_corner_and_the_gain_error(self):
+        for number, value in enumerate((-1.99, -1.97), start=1):
+            run(self.spec, "gain", f"tt_sample_{number}", f"gain = {value}\n")
+        by_corner = datasheet.collect([self.spec], "gain", "gain")
+        self.assertEqual(by_corner, {"tt": [-1.99, -1.97]})
+        self.assertAlmostEqual(datasheet.summary(by_corner)[1], -1.98)
+        errors = datasheet.collect([self.spec], "gain", "gain_error_pct")["tt"]
+        self.assertAlmostEqual(errors[0], -0.5)
+        self.assertAlmostEqual(errors[1], -1.5)
+
+    def test_command_and_run_logs_are_read(self):
+        run(self.spec, "model", "tt", "bw_model_mhz = 12.8\n", log="command.log")
+        self.assertEqual(datasheet.collect([self.spec], "model", "bw_model_mhz"), {"tt": [12.8]})
+
+    def test_missing_bench_figure_or_log_fails(self):
+        with self.assertRaises(DatasheetError):
+            datasheet.collect([self.spec], "ac", "bw_mhz")
+        run(self.spec, "ac", "tt", "bw_mhz = twelve\n")
+        with self.assertRaises(DatasheetError):
+            datasheet.collect([self.spec], "ac", "bw_mhz")
+        (self.spec / "ac" / "ss_hot").mkdir()
+        with self.assertRaises(DatasheetError):
+            datasheet.printed(self.spec / "ac" / "ss_hot")
+
+
+class Inputs(unittest.TestCase):
+    def test_offset_sigma_read_and_its_absence_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        good = folder / "values.csv"
+        good.write_text("row,where,value,unit,netlist\noffset,\"tt, sigma of 30 samples\",2.06,mV,schematic\n")
+        self.assertEqual(datasheet.offset_sigma(good)[0], 2.06)
+        bad = folder / "bad.csv"
+        bad.write_text("row,where,value,unit,netlist\nbandwidth,tt,9,MHz,schematic\n")
+        for path in (bad, folder / "none.csv"):
+            with self.subTest(path=path.name), self.assertRaises(DatasheetError):
+                datasheet.offset_sigma(path)
+
+    def test_layout_area_and_status(self):
+        folder = Path(tempfile.mkdtemp())
+        report = folder / "report.json"
+        report.write_text(json.dumps({
+            "figures": {"opamp.area_um2": 5000.0, "feedback_network.area_um2": 600.0},
+            "checks": {"drc": {"status": "pass"}, "lvs": {"status": "fail"}},
+        }))
+        self.assertEqual(datasheet.layout(report), (5600.0, {"drc": "pass", "lvs": "fail"}))
+        report.write_text(json.dumps({"figures": {"opamp.area_um2": 5000.0}, "checks": {}}))
+        with self.assertRaises(DatasheetError):
+            datasheet.layout(report)
+        report.write_text("{")
+        with self.assertRaises(DatasheetError):
+            datasheet.layout(report)
+
+
+class Document(unittest.TestCase):
+    def test_generated_block_is_replaced_and_the_rest_kept(self):
+        document = Path(tempfile.mkdtemp()) / "datasheet.rst"
+        document.write_text(f"Head\n\n{datasheet.BEGIN}\n\nold\n\n{datasheet.END}\n\nTail\n")
+        datasheet.splice(document, "new")
+        self.assertEqual(document.read_text(), f"Head\n\n{datasheet.BEGIN}\n\nnew\n\n{datasheet.END}\n\nTail\n")
+
+    def test_document_without_markers_fails(self):
+        document = Path(tempfile.mkdtemp()) / "datasheet.rst"
+        document.write_text(f"Head\n{datasheet.END}\n{datasheet.BEGIN}\n")
+        with self.assertRaises(DatasheetError):
+            datasheet.splice(document, "new")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -8,7 +8,11 @@ compensation capacitor returns to the first-stage output through a
 common-gate current buffer. It is sized by the closed-loop method of "New
 method to design feedback amplifier employing two-stage CMOS op amp"
 (Section 3): the closed-loop Q is set to 0.707 at the real feedback factor
-of one third, not by a 65 degree phase margin at unity feedback.
+of one third, not by a 65 degree phase margin at unity feedback. A
+real-number SystemVerilog model (model/) follows the transistors'
+bandwidth within 10 % at every corner, and doc/datasheet.rst is the
+datasheet. The IP has no logic, so it has no OpenROAD flow and no logic
+fault.
 
 ```
                 R1 (2 x 10k)          R2 (4 x 10k)
@@ -42,9 +46,12 @@ Results of signoff run signoff/driver.toml and signoff run signoff/crossings.tom
 | function | at most 10 mV | 2.4737 mV | ff_hot | 2.7982 mV | ff_1v62_hot_low | schematic | met |
 | phase_margin | at least 45 deg | 67.929 deg | ff_cold | 67.774 deg | ff_1v62_cold_low | schematic | met |
 | gain_margin | at least 10 dB | 13.589 dB | ff_cold | 13.505 dB | ff_1v62_cold_low | schematic | met |
-| model_agreement | at most 10 % |  |  |  |  |  | not measured |
+| model_agreement | at most 10 % | 5.3555 % | ss_cold | 4.6679 % | ff_1v62_cold_high | schematic | met |
 | settling_fast | at most 200 ns | 129.26 ns | ss_hot | 128.29 ns | ss_1v98_hot_high | schematic | met (stretch) |
 | noise | at most 350 uVrms | 334.05 uVrms | ff_hot | 334.18 uVrms | ss_1v98_hot_low | schematic | met (stretch) |
+| model_bandwidth | at least 8 MHz | 9.0733 MHz | ss_hot | 9.0533 MHz | ss_1v98_hot_high | schematic | met |
+| powerdown_current | at most 1 uA | 0.32026 uA | ff_hot | 0.32008 uA | ff_1v98_hot_high | schematic | met |
+| wakeup | at most 5000 ns | 2032.2 ns | ss_hot | 2076.2 ns | ff_1v98_hot_high | schematic | met |
 
 Each row is judged at the five corners of the locked limits, with
 fixed-seed mismatch for gain (10 samples at each corner) and offset (30
@@ -57,8 +64,12 @@ at those corners. Both runs simulate opamp and feedback_network from
 Magic's capacitance extraction of the drawn cells
 (build/signoff/NAME/netlists/) and bias_network, which is not drawn, from
 its schematic; the Netlist column repeats signoff's label of such mixed
-rows, "schematic". The model row has no model yet and stands in
-signoff/pending.
+rows, "schematic". The last three rows are our own, in
+signoff/driver.toml: the model's bandwidth, held to 8 MHz so that a slip
+in gm1/Cc fails a row judged on the model, and two datasheet bounds for
+power-down. The datasheet (doc/datasheet.rst) gives every figure with
+its minimum, typical and maximum over the 19 corners, from the same
+runs and signoff/core.toml.
 
 ## Ports
 
@@ -91,8 +102,12 @@ starts from a supply ramp with PD high and releases it.
 
 With the method's equations (31) to (38), gm1/Cc sets the gain-bandwidth,
 gm6 over the capacitance at X sets the second stage's transition
-frequency wT6, and Cc sets Q at a given natural frequency. The current
-buffer's gm9/(Cc + Cgs9) is placed near wT6 to cancel the third pole.
+frequency wT6, and Cc sets Q at a given natural frequency. The method
+places the current buffer's gm9/(Cc + Cgs9) at wT6 to cancel the third
+pole (its condition (24)). Here it is 0.31 to 0.50 of wT6, and Cc was
+set on the transistors' own peaking and bandwidth instead, so the
+method's (34) and (35) alone put the bandwidth 19 to 26 % low. The
+model takes that into account (doc/datasheet.rst).
 
 X sits at VDD - VSG6. M6 and the mirror M3, M4 are lvt, so that X stays
 high enough for the pair at ss, 1.62 V and -40 C. The buffer sources M8
@@ -139,30 +154,48 @@ scripts/layout_png.py after `make layout`.
 ## Use
 
     make sim       # the function bench at typical, through signoff
-    make test      # unit tests, layout, signoff run on every configuration, open items
+    make test      # unit tests, the model's bench, layout, signoff run on every configuration, open items
     make layout    # build/gds/ from layout/core.py
+    make model     # the model's self-checking bench in Icarus
     make mismatch  # outside CI: 100 gain samples at ff_hot and ff_1v62_hot_low, 300 offset samples at tt
-    make table RUN="..."  # the results table above, from the last driver and crossings runs
+    make table RUN="..."      # the results table above, from the last driver and crossings runs
+    make datasheet RUN="..."  # the datasheet's table and plots, from the last runs of all three configurations
 
 `make test` is what CI runs (.ci/run). It runs signoff/core.toml,
 signoff/driver.toml and signoff/crossings.toml. The driver and crossings
-configurations also plant the fault cc_bypass (Cc returned straight to X
-in the schematic and in layout/core.py), which must fail the peaking row.
-The benches are plain ngspice decks in bench/, and bench/fixture.spice
-holds the package model of VDD, the CPU's current pulses and the SAR
-sample switch. The measurement scripts bench/measure_time.py and
-bench/measure_frequency.py read what each deck writes and print its
-figures, and tests/ holds their tests. The mismatch results are in
-doc/mismatch.rst.
+configurations also plant two faults: cc_bypass (Cc returned straight to
+X in the schematic and in layout/core.py), which must fail the peaking
+row, and pair_width (the input pair 3 um wide instead of 30 um, in the
+schematic and so in the drawn pair, which layout/core.py sizes from
+it), which must fail the model_bandwidth row. The benches are plain
+ngspice decks in bench/, and bench/fixture.spice holds the package model
+of VDD, the CPU's current pulses and the SAR sample switch. The
+measurement scripts bench/measure_time.py and bench/measure_frequency.py
+read what each deck writes and print its figures, and tests/ holds their
+tests. The power-down bench (bench/powerdown.spice) reads the VDD
+current with PD high from a transient and times the wake-up at every
+corner. The mismatch results are in doc/mismatch.rst.
+
+The model bench is a command, model/characterise.py. At each corner it
+simulates the same netlists as the other benches, reads the operating
+point and the node capacitances, computes the model's parameters
+(model/method.py), runs the model's tone sweep in Icarus
+(model/bandwidth_tb.sv) and prints the model's -3 dB bandwidth and its
+error against the transistors' closed-loop AC. model/mahogany_driver_tb.sv
+checks the model itself against the second-order formula, its slew
+rates, clipping and power-down.
 
 ## Tools
 
 The project needs signoff, the sign-off command of this machine, with
 ngspice, Magic, Netgen, KLayout's Python module klayout.db (in the EDA
 Python, /opt/eda/bin/python3), the sky130A PDK under PDK_ROOT and
-python3. signoff runs every bench at every corner of its configuration
-and judges each figure. Only a run that ends in SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which `make test` prints; the core configuration ends
-in SIGNOFF PASS, and the driver and crossings configurations end in
-SIGNOFF OPEN because the model row is not built.
+python3, and Icarus Verilog (iverilog and vvp) for the model. signoff
+runs every bench at every corner of its configuration and judges each
+figure. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is listed in signoff/pending,
+which `make test` prints. All three configurations ended in SIGNOFF
+PASS in the runs of the table above. `make datasheet` also needs
+matplotlib, which it installs into a venv under build/ when python3
+lacks it (the Debian package python3-matplotlib serves only the system
+Python).
