@@ -16,31 +16,33 @@ MODEL = "model"
 LOGS = ("post.log", "run.log", "command.log")
 TYPICAL = "tt"
 
-# label, bench, figure, unit, netlist, specification limit
+NONE = (None, None, False)
+
+# label, bench, figure, unit, netlist, limit (least, most, whether it is our own rather than the specification's)
 FIGURES = (
-    ("Closed-loop gain (10 mismatch samples a corner)", "gain", "gain", "V/V", EXTRACTED, "-2.02 to -1.98"),
-    ("Gain error against -2", "gain", "gain_error_pct", "%", EXTRACTED, "-1 to 1"),
-    ("-3 dB bandwidth (worst output level)", "ac", "bw_mhz", "MHz", EXTRACTED, "at least 8"),
-    ("Peaking", "ac", "peaking_db", "dB", EXTRACTED, "at most 1"),
-    ("Phase margin", "loop", "phase_margin_deg", "deg", EXTRACTED, "at least 45"),
-    ("Gain margin", "loop", "gain_margin_db", "dB", EXTRACTED, "at least 10"),
-    ("Loop gain B·A0 (least output level)", "loop", "loop_gain", "V/V", EXTRACTED, ""),
-    ("Settling to 0.1 %, 0.9 to 1.4 V", "settle", "settling_edge1_ns", "ns", EXTRACTED, "at most 300"),
-    ("Settling to 0.1 %, 1.4 to 0.9 V", "settle", "settling_edge2_ns", "ns", EXTRACTED, "at most 300"),
-    ("Settling to 0.1 %, 0.9 to 0.4 V", "settle", "settling_edge3_ns", "ns", EXTRACTED, "at most 300"),
-    ("Settling to 0.1 %, 0.4 to 0.9 V", "settle", "settling_edge4_ns", "ns", EXTRACTED, "at most 300"),
-    ("Slew rate, rising", "model", "slew_rise_v_us", "V/us", MODEL, ""),
-    ("Slew rate, falling", "model", "slew_fall_v_us", "V/us", MODEL, ""),
-    ("Supply rejection at 1 MHz", "psrr", "psrr_db", "dB", EXTRACTED, "at least 30"),
-    ("Input offset, systematic", "loop", "offset_systematic_mv", "mV", EXTRACTED, ""),
-    ("Output noise, 1 Hz to 10 MHz (.noise estimate)", "noise", "noise_uvrms", "uVrms", EXTRACTED, "at most 350"),
-    ("Supply current, on (VDD and IBIAS)", "supply", "idd_ua", "uA", EXTRACTED, "at most 300 at tt"),
-    ("Supply current, power-down (VDD pin)", "powerdown", "idd_pd_ua", "uA", EXTRACTED, "at most 1 (own)"),
-    ("Wake-up from PD release to 0.5 mV", "powerdown", "wakeup_ns", "ns", EXTRACTED, "at most 5000 (own)"),
-    ("Output, least with the input overdriven", "model", "vout_min_v", "V", EXTRACTED, ""),
-    ("Output, most with the input overdriven", "model", "vout_max_v", "V", EXTRACTED, ""),
-    ("-3 dB bandwidth of the model", "model", "bw_model_mhz", "MHz", MODEL, "at least 8 (own)"),
-    ("Model against transistors, -3 dB bandwidth", "model", "bw_error_pct", "%", MODEL, "at most 10"),
+    ("Closed-loop gain (10 mismatch samples a corner)", "gain", "gain", "V/V", EXTRACTED, (-2.02, -1.98, False)),
+    ("Gain error against -2", "gain", "gain_error_pct", "%", EXTRACTED, (-1, 1, False)),
+    ("-3 dB bandwidth (worst output level)", "ac", "bw_mhz", "MHz", EXTRACTED, (8, None, False)),
+    ("Peaking", "ac", "peaking_db", "dB", EXTRACTED, (None, 1, False)),
+    ("Phase margin", "loop", "phase_margin_deg", "deg", EXTRACTED, (45, None, False)),
+    ("Gain margin", "loop", "gain_margin_db", "dB", EXTRACTED, (10, None, False)),
+    ("Loop gain B·A0 (least output level)", "loop", "loop_gain", "V/V", EXTRACTED, NONE),
+    ("Settling to 0.1 %, 0.9 to 1.4 V", "settle", "settling_edge1_ns", "ns", EXTRACTED, (None, 300, False)),
+    ("Settling to 0.1 %, 1.4 to 0.9 V", "settle", "settling_edge2_ns", "ns", EXTRACTED, (None, 300, False)),
+    ("Settling to 0.1 %, 0.9 to 0.4 V", "settle", "settling_edge3_ns", "ns", EXTRACTED, (None, 300, False)),
+    ("Settling to 0.1 %, 0.4 to 0.9 V", "settle", "settling_edge4_ns", "ns", EXTRACTED, (None, 300, False)),
+    ("Slew rate, rising", "model", "slew_rise_v_us", "V/us", MODEL, NONE),
+    ("Slew rate, falling", "model", "slew_fall_v_us", "V/us", MODEL, NONE),
+    ("Supply rejection at 1 MHz", "psrr", "psrr_db", "dB", EXTRACTED, (30, None, False)),
+    ("Input offset, systematic", "loop", "offset_systematic_mv", "mV", EXTRACTED, NONE),
+    ("Output noise, 1 Hz to 10 MHz (.noise estimate)", "noise", "noise_uvrms", "uVrms", EXTRACTED, (None, 350, False)),
+    ("Supply current, on (VDD and IBIAS)", "supply", "idd_ua", "uA", EXTRACTED, (None, 300, False)),
+    ("Supply current, power-down (VDD pin)", "powerdown", "idd_pd_ua", "uA", EXTRACTED, (None, 1, True)),
+    ("Wake-up from PD release to 0.5 mV", "powerdown", "wakeup_ns", "ns", EXTRACTED, (None, 5000, True)),
+    ("Output, least with the input overdriven", "model", "vout_min_v", "V", EXTRACTED, NONE),
+    ("Output, most with the input overdriven", "model", "vout_max_v", "V", EXTRACTED, NONE),
+    ("-3 dB bandwidth of the model", "model", "bw_model_mhz", "MHz", MODEL, (8, None, True)),
+    ("Model against transistors, -3 dB bandwidth", "model", "bw_error_pct", "%", MODEL, (None, 10, False)),
 )
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 
@@ -140,6 +142,29 @@ def layout(report_path):
 
 # TABLE
 
+def limit_text(limit):
+    least, most, own = limit
+    if least is not None and most is not None:
+        text = f"{least:g} to {most:g}"
+    elif least is not None:
+        text = f"at least {least:g}"
+    elif most is not None:
+        text = f"at most {most:g}"
+    else:
+        return ""
+    return f"{text} (own)" if own else text
+
+
+def status(limit, least, most):
+    """Whether every value over the corners meets the limit."""
+    low, high, _ = limit
+    if low is None and high is None:
+        return ""
+    if (low is not None and least < low) or (high is not None and most > high):
+        return "unmet, see signoff/pending"
+    return "met"
+
+
 def number(value):
     if value is None:
         return ""
@@ -151,20 +176,24 @@ def table(spec_folders, values_csv, core_report):
     for label, bench, figure, unit, netlist, limit in FIGURES:
         least, typical, most, corners = summary(collect(spec_folders, bench, figure))
         lines.append((label, number(least[0]), number(typical), number(most[0]), unit, netlist,
-                      f"{corners} corners" if corners > 1 else least[1], limit))
+                      f"{corners} corners" if corners > 1 else least[1], limit_text(limit),
+                      status(limit, least[0], most[0])))
 
     sigma, where = offset_sigma(values_csv)
+    offset_limit = (None, 4, False)
     lines.append(("Input offset, sigma (30 mismatch samples)", "", number(sigma), "", "mV", EXTRACTED,
-                  where.split(",")[0], "at most 4"))
-    area, status = layout(core_report)
-    lines.append(("Core area (opamp and feedback_network)", "", number(area), "", "um2", "layout", "", ""))
+                  where.split(",")[0], limit_text(offset_limit), status(offset_limit, sigma, sigma)))
+    area, checks = layout(core_report)
+    lines.append(("Core area (opamp and feedback_network)", "", number(area), "", "um2", "layout", "", "", ""))
     for check in ("drc", "lvs"):
-        lines.append((f"{check.upper()} of the two drawn cells", "", status[check], "", "", "layout", "", ""))
+        result = "met" if checks[check] == "pass" else "unmet, see signoff/pending"
+        lines.append((f"{check.upper()} of the two drawn cells", "", checks[check], "", "", "layout", "", "clean",
+                      result))
     return lines
 
 
 def render(lines, run):
-    header = ("Figure", "Min", "Typ", "Max", "Unit", "Netlist", "Over", "Limit")
+    header = ("Figure", "Min", "Typ", "Max", "Unit", "Netlist", "Over", "Limit", "Status")
     rows = [header] + [tuple(str(cell) for cell in line) for line in lines]
     widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
     rule = " ".join("=" * width for width in widths)

@@ -92,6 +92,23 @@ class Inputs(unittest.TestCase):
             datasheet.layout(report)
 
 
+class Status(unittest.TestCase):
+    def test_limit_judged_on_both_extremes(self):
+        self.assertEqual(datasheet.status((8, None, False), 8.6, 18.0), "met")
+        self.assertTrue(datasheet.status((8, None, False), 7.9, 18.0).startswith("unmet"))
+        self.assertEqual(datasheet.status((None, 300, False), 60.0, 129.0), "met")
+        self.assertTrue(datasheet.status((None, 300, False), 60.0, 301.0).startswith("unmet"))
+        self.assertTrue(datasheet.status((-2.02, -1.98, False), -1.99, -1.97).startswith("unmet"))
+        self.assertTrue(datasheet.status((-2.02, -1.98, False), -2.03, -1.99).startswith("unmet"))
+        self.assertEqual(datasheet.status(datasheet.NONE, 1.0, 2.0), "")
+
+    def test_limit_text(self):
+        self.assertEqual(datasheet.limit_text((-2.02, -1.98, False)), "-2.02 to -1.98")
+        self.assertEqual(datasheet.limit_text((8, None, True)), "at least 8 (own)")
+        self.assertEqual(datasheet.limit_text((None, 10, False)), "at most 10")
+        self.assertEqual(datasheet.limit_text(datasheet.NONE), "")
+
+
 class Document(unittest.TestCase):
     def test_generated_block_is_replaced_and_the_rest_kept(self):
         document = Path(tempfile.mkdtemp()) / "datasheet.rst"
