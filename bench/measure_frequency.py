@@ -181,11 +181,15 @@ def per_level(folder, stem, measure):
     return figures
 
 
+def closed_loop_transfer(table, path):
+    """VOUT over the input pin, point by point, from a table that holds both."""
+    output, source = column(table, "v(vout)", path), column(table, "v(vin_pin)", path)
+    return [out / into for out, into in zip(output, source)]
+
+
 def ac(folder):
     def measure(table, freqs, path):
-        output, source = column(table, "v(vout)", path), column(table, "v(vin_pin)", path)
-        transfer = [out / into for out, into in zip(output, source)]
-        bandwidth, peaking = closed_loop(freqs, transfer, path)
+        bandwidth, peaking = closed_loop(freqs, closed_loop_transfer(table, path), path)
         return bandwidth / 1e6, peaking
 
     figures = per_level(folder, "ac", measure)
@@ -201,19 +205,24 @@ def psrr(folder):
     return worst(per_level(folder, "psrr", measure), "psrr_db", lowest=True)
 
 
+def loop_curve(folder, level):
+    """Frequencies, loop gain and the voltage run's path, from the two probe tables of one output level."""
+    runs = []
+    for run in ("voltage", "current"):
+        path = os.path.join(folder, f"loop_{level}_{run}.txt")
+        table = read_table(path)
+        runs.append((path, frequencies(table, path),
+                     list(zip(column(table, "v(inn_fb)", path), column(table, "i(vprobe)", path)))))
+    (path, freqs, voltage_run), (other, other_freqs, current_run) = runs
+    if len(freqs) != len(other_freqs) or any(abs(a - b) > 1e-9 * a for a, b in zip(freqs, other_freqs)):
+        raise MeasureError(f"{path} and {other} have different frequencies")
+    return freqs, tian_loop_gain(voltage_run, current_run), path
+
+
 def loop(folder):
     figures = {}
     for level in LEVELS:
-        runs = []
-        for run in ("voltage", "current"):
-            path = os.path.join(folder, f"loop_{level}_{run}.txt")
-            table = read_table(path)
-            runs.append((path, frequencies(table, path),
-                         list(zip(column(table, "v(inn_fb)", path), column(table, "i(vprobe)", path)))))
-        (path, freqs, voltage_run), (other, other_freqs, current_run) = runs
-        if len(freqs) != len(other_freqs) or any(abs(a - b) > 1e-9 * a for a, b in zip(freqs, other_freqs)):
-            raise MeasureError(f"{path} and {other} have different frequencies")
-        gain = tian_loop_gain(voltage_run, current_run)
+        freqs, gain, path = loop_curve(folder, level)
         figures[level] = (*margins(freqs, gain, path), abs(gain[0]))
     phase = worst({level: values[0] for level, values in figures.items()}, "phase_margin_deg", lowest=True)
     gain = worst({level: values[1] for level, values in figures.items()}, "gain_margin_db", lowest=True)

@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from measure_frequency import closed_loop  # noqa: E402
+from measure_frequency import closed_loop, closed_loop_transfer, frequencies  # noqa: E402
 from method import MethodError, parameters  # noqa: E402
-from waveform import MeasureError, column, read_table  # noqa: E402
+from waveform import MeasureError, read_table  # noqa: E402
 
 LOAD_F = 2e-12  # the benches' sample capacitor
 BIAS_A = 10e-6
@@ -139,18 +139,25 @@ def roles(devices, nets):
 # DECKS
 
 def top_level(subckts, opamp):
-    """The driver's own instances at the top level of a deck, with the bench's net names."""
+    """The driver's own instances at the top level of a deck, with the bench's net names.
+
+    Each is (name, nets, subcircuit, parameters), as read_subckts gives them.
+    """
     if "mahogany_driver" not in subckts:
         raise MeasureError("spice/mahogany_driver.spice holds no subcircuit mahogany_driver")
     ports, elements = subckts["mahogany_driver"]
     outside = dict(zip(ports, ["vdd_pin", "0", "vin_pin", "vref_pin", "vout", "ibias_pin", "pd"]))
-    lines = []
-    for name, nets, target, _ in elements:
+    instances = []
+    for name, nets, target, params in elements:
         named = [outside.get(net, net) for net in nets]
         if target == "opamp" and opamp != "opamp":
             named += ["x", "d"]
-        lines.append(" ".join([name] + named + [opamp if target == "opamp" else target]))
-    return lines
+        instances.append((name, named, opamp if target == "opamp" else target, params))
+    return instances
+
+
+def instance_lines(instances):
+    return "\n".join(" ".join([name, *nets, target]) for name, nets, target, _ in instances)
 
 
 def probe_subckt(cells_text):
@@ -204,7 +211,7 @@ def loop_deck(header, netlist, top, points):
 .include {ROOT}/bench/fixture.spice
 
 {FIXTURE.format(bias=BIAS_A, vref=VREF)}
-{chr(10).join(top)}
+{instance_lines(top)}
 cload vout 0 {LOAD_F}
 
 .control
@@ -260,7 +267,7 @@ def capacitance_deck(header, netlist, top, probe, point):
 
 {probe}
 {FIXTURE.format(bias=BIAS_A, vref=VREF)}
-{chr(10).join(top)}
+{instance_lines(top)}
 
 * FORCED NODES
 * X, D, Y, INN and VOUT sit at their closed-loop operating point. Each
@@ -413,7 +420,7 @@ def main():
     subckts.update({name: body for name, body in read_subckts((ROOT / "spice/mahogany_driver.spice").read_text()).items()
                     if name == "mahogany_driver"})
     top = top_level(subckts, "opamp")
-    devices = flatten(subckts, [(line.split()[0], line.split()[1:-1], line.split()[-1], {}) for line in top])
+    devices = flatten(subckts, top)
     nets = {"inn": "inn", "inp": "vref_pin", "out": "vout", "vcb": "vcb", "vbn": "vbn", "vss": "0", "vdd": "vdd_pin"}
     role_paths, models, x, y, d = roles(devices, nets)
     if (x, y, d) != ("xamp.x", "y", "xamp.d"):
@@ -423,10 +430,9 @@ def main():
     points = operating_point(x, y, d, role_paths, models)
     log = simulate(loop_deck(header, netlist, top, points), "loop", folder)
     point = read_printed(log, POINT + ("vout_high", "vout_low"))
-    table = read_table(str(folder / "closed_loop.txt"))
-    freqs = [value.real for value in column(table, "frequency", "closed_loop.txt")]
-    vin, vout = column(table, "v(vin_pin)", "closed_loop.txt"), column(table, "v(vout)", "closed_loop.txt")
-    transistor_hz, _ = closed_loop(freqs, [b / a for a, b in zip(vin, vout)], "closed_loop.txt")
+    path = str(folder / "closed_loop.txt")
+    table = read_table(path)
+    transistor_hz, _ = closed_loop(frequencies(table, path), closed_loop_transfer(table, path), path)
 
     # passives and node capacitances
     probe_top = top_level(subckts, "opamp_probe")

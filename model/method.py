@@ -105,50 +105,46 @@ def loop_gain(point, frequency):
     return -network(point, 2j * math.pi * frequency, loop=True)[0]
 
 
-def crossover(point):
-    """Unity-gain frequency in Hz and phase margin in degrees of the loop gain."""
+def falls_below(magnitude, level):
+    """First frequency in Hz of the sweep where magnitude(f) falls from level or more to below it, or None.
+
+    The grid finds the step and bisection on a log scale refines it.
+    """
     start, stop, density = SWEEP
     count = round(math.log10(stop / start) * density)
     previous = None
     for index in range(count + 1):
         frequency = start * 10 ** (index / density)
-        gain = loop_gain(point, frequency)
-        if previous and abs(gain) < 1 <= abs(previous[1]):
-            low, high = previous[0], frequency
+        below = magnitude(frequency) < level
+        if below and previous is not None:
+            low, high = previous, frequency
             for _ in range(60):
                 middle = math.sqrt(low * high)
-                if abs(loop_gain(point, middle)) >= 1:
+                if magnitude(middle) >= level:
                     low = middle
                 else:
                     high = middle
-            middle = math.sqrt(low * high)
-            return middle, 180 + math.degrees(cmath.phase(loop_gain(point, middle)))
-        previous = (frequency, gain)
-    raise MethodError(f"the loop gain does not cross unity between {start:g} and {stop:g} Hz")
+            return math.sqrt(low * high)
+        previous = None if below else frequency
+    return None
+
+
+def crossover(point):
+    """Unity-gain frequency in Hz and phase margin in degrees of the loop gain."""
+    frequency = falls_below(lambda at: abs(loop_gain(point, at)), 1)
+    if frequency is None:
+        raise MethodError(f"the loop gain does not cross unity between {SWEEP[0]:g} and {SWEEP[1]:g} Hz")
+    return frequency, 180 + math.degrees(cmath.phase(loop_gain(point, frequency)))
 
 
 def half_power(point):
     """-3 dB frequency in Hz of the closed-loop network, and its phase lag there in degrees."""
-    start, stop, density = SWEEP
     reference = closed_loop_response(point, 0.0)
-    level = abs(reference) / math.sqrt(2)
-    count = round(math.log10(stop / start) * density)
-    previous = start
-    for index in range(1, count + 1):
-        frequency = start * 10 ** (index / density)
-        if abs(closed_loop_response(point, frequency)) < level:
-            low, high = previous, frequency
-            for _ in range(60):
-                middle = math.sqrt(low * high)
-                if abs(closed_loop_response(point, middle)) >= level:
-                    low = middle
-                else:
-                    high = middle
-            middle = math.sqrt(low * high)
-            response = closed_loop_response(point, middle) / reference
-            return middle, -math.degrees(cmath.phase(response)) % 360
-        previous = frequency
-    raise MethodError(f"the closed loop stays within 3 dB up to {stop:g} Hz")
+    frequency = falls_below(lambda at: abs(closed_loop_response(point, at)), abs(reference) / math.sqrt(2))
+    if frequency is None:
+        raise MethodError(f"the closed loop does not fall 3 dB between {SWEEP[0]:g} and {SWEEP[1]:g} Hz")
+    response = closed_loop_response(point, frequency) / reference
+    return frequency, -math.degrees(cmath.phase(response)) % 360
 
 
 # PARAMETERS

@@ -37,8 +37,7 @@ def closed_loop_curve(folder):
     path = os.path.join(folder, f"ac_{LEVEL}.txt")
     table = read_table(path)
     freqs = measure_frequency.frequencies(table, path)
-    output, source = column(table, "v(vout)", path), column(table, "v(vin_pin)", path)
-    transfer = [out / into for out, into in zip(output, source)]
+    transfer = measure_frequency.closed_loop_transfer(table, path)
     gain = measure_frequency.decibels(transfer, path)
     bandwidth, _ = measure_frequency.closed_loop(freqs, transfer, path)
     return {
@@ -52,19 +51,7 @@ def closed_loop_curve(folder):
 # LOOP GAIN
 
 def loop_curve(folder):
-    # measure_frequency.loop reads the probe runs the same way but keeps no
-    # curve, so its reading is repeated here around the shared arithmetic.
-    runs = []
-    for run in ("voltage", "current"):
-        path = os.path.join(folder, f"loop_{LEVEL}_{run}.txt")
-        table = read_table(path)
-        probe = list(zip(column(table, "v(inn_fb)", path), column(table, "i(vprobe)", path)))
-        runs.append((path, measure_frequency.frequencies(table, path), probe))
-    (path, freqs, voltage_run), (other, other_freqs, current_run) = runs
-    if len(freqs) != len(other_freqs) or any(abs(a - b) > 1e-9 * a for a, b in zip(freqs, other_freqs)):
-        raise MeasureError(f"{path} and {other} have different frequencies")
-
-    loop = measure_frequency.tian_loop_gain(voltage_run, current_run)
+    freqs, loop, path = measure_frequency.loop_curve(folder, LEVEL)
     phase_margin, gain_margin = measure_frequency.margins(freqs, loop, path)
     return {
         "freqs": freqs,

@@ -18,9 +18,7 @@ def driver(cells_text):
     subckts = characterise.read_subckts(cells_text)
     subckts.update({name: body for name, body in characterise.read_subckts(
         (ROOT / "spice/mahogany_driver.spice").read_text()).items() if name == "mahogany_driver"})
-    top = characterise.top_level(subckts, "opamp")
-    instances = [(line.split()[0], line.split()[1:-1], line.split()[-1], {}) for line in top]
-    return characterise.flatten(subckts, instances)
+    return characterise.flatten(subckts, characterise.top_level(subckts, "opamp"))
 
 
 class Roles(unittest.TestCase):
