@@ -18,8 +18,8 @@ xsourceref vref_source vref_pin source_50
 * AMPLIFIER
 * The cells of mahogany_driver, placed one by one so that the loop can
 * be broken at the inverting input.
-xbias vdd_pin 0 ibias_pin pd pdb vbn vbp vcb bias_network
-xamp vdd_pin 0 vref_pin inn_amp vout y vbn vbp vcb pdb opamp
+xbias vdd_pin 0 ibias_pin pd pdb vbn vbp vcb vbs bias_network
+xamp vdd_pin 0 vref_pin inn_amp vout y vbn vbp vcb pdb vbs opamp
 xfeedback vin_pin inn_fb vout y 0 feedback_network
 cload vout 0 2p
 

@@ -286,10 +286,10 @@ TERMINALS = {
     "xm7": ("OUT", "VBN", "VSS"),
     "xm8": ("X", "VBP", "VDD"),
     "xm9": ("X", "VCB", "Y"),
-    "xm10": ("Y", "VBN", "VSS"),
+    "xm10": ("Y", "VBS", "VSS"),
     "xm11": ("D", "VBP", "VDD"),
     "xm12": ("D", "VCB", "YR"),
-    "xm13": ("YR", "VBN", "VSS"),
+    "xm13": ("YR", "VBS", "VSS"),
 }
 DUMMY = "-"  # a finger with every terminal on the rail
 
@@ -541,6 +541,7 @@ def draw_opamp(layout):
         "OUT": snap(edge + 0.5),
         "VBP": snap(edge + 2.0),
         "VBN": snap(edge + 3.5),
+        "VBS": snap(edge + 5.0),
         "X": snap(pair_centre - 0.8),
         "D": snap(pair_centre + 6.0),
         "Y": snap(first_stage[4]["left"] + first_stage[4]["width"] / 2),
@@ -566,7 +567,7 @@ def draw_opamp(layout):
 
     for net, x in columns.items():
         heights = sorted(y for y, _ in buses[net])
-        # a column that meets one bus only (VBP) is kept long enough for met3.6
+        # a column that meets one bus only (VBP, VBS) is kept long enough for met3.6
         top = max(heights[-1] + 0.2, heights[0] + 0.6)
         box(cell, "met3", x - COLUMN / 2, heights[0] - 0.2, x + COLUMN / 2, top)
         for height in heights:
@@ -575,7 +576,7 @@ def draw_opamp(layout):
     # ports
     label(cell, "met1.label", right / 2, rails["p"][-1], "VDD")
     label(cell, "met1.label", right / 2, rails["n"][0], "VSS")
-    for net in ("OUT", "Y", "VBN", "VBP"):
+    for net in ("OUT", "Y", "VBN", "VBP", "VBS"):
         label(cell, "met3.label", columns[net], buses[net][0][0], net)
     for net in ("INP", "INN", "VCB", "PDB"):
         y, x = buses[net][0]

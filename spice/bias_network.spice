@@ -1,4 +1,4 @@
-.subckt bias_network VDD VSS IBIAS PD PDB VBN VBP VCB
+.subckt bias_network VDD VSS IBIAS PD PDB VBN VBP VCB VBS
 
 * REFERENCE DIODE
 * Stays on in power-down, so the IBIAS pin keeps a defined voltage
@@ -13,13 +13,21 @@ xmb1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.5
 xmb2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ a third of M8, standard Vt like M8
 xmup VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* BUFFER SINK LINE
+* The buffer sinks run near gm/Id of 5 for less drain current noise than
+* the VBN line's gm/Id of 10 would give. MB7 is a tenth of their W/L at a
+* tenth of their current.
+xmb6 VBS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA, a quarter of MB2
+xmb7 VBS VBS VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=5 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xmds VBS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * COMMON-GATE BIAS
 * MB4 is two fingers of M9's width at 3.6 times its current density.
 * MB5 works in triode under it, so Y sits above the VDS sat of M10
 * (0.51 V against 0.22 V at ff, 1.62 V and 105 C with VOUT at 1.4 V).
-xmb3 VCBG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.74 ps=74.61 $ 15 uA
-xmb4 VCBG VCBG YB VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmb5 YB VCBG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb3 VCBG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48 $ 12.5 uA
+xmb4 VCBG VCBG YB VSS sky130_fd_pr__nfet_01v8 w=3.4 l=1.2 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96
+xmb5 YB VCBG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=5 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * VCB FILTER
 * MB3's output conductance puts supply ripple on VCBG through the high
@@ -39,6 +47,7 @@ xmni PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 cw_vbn VBN VSS 20f
 cw_vbp VBP VSS 20f
 cw_vcb VCB VSS 20f
+cw_vbs VBS VSS 10f
 cw_vcbg VCBG VSS 5f
 cw_yb YB VSS 2f
 .ends bias_network

@@ -3,7 +3,7 @@
 .include feedback_network.spice
 
 .subckt mahogany_driver VDD VSS VIN VREF VOUT IBIAS PD
-xbias VDD VSS IBIAS PD PDB VBN VBP VCB bias_network
-xamp VDD VSS VREF INN VOUT Y VBN VBP VCB PDB opamp
+xbias VDD VSS IBIAS PD PDB VBN VBP VCB VBS bias_network
+xamp VDD VSS VREF INN VOUT Y VBN VBP VCB PDB VBS opamp
 xfeedback VIN INN VOUT Y VSS feedback_network
 .ends mahogany_driver
