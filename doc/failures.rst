@@ -513,3 +513,118 @@ time. At 1 MHz the Y probe read a negative capacitance, because the VCB
 filter's corner (near 0.7 MHz) makes the bias line move with Y and M9
 answers with a current in quadrature. The probes run at 10 MHz, near
 the bandwidth, where that line is held by its capacitor.
+
+Overcompensated loop at every corner
+------------------------------------
+
+With Cc at 26.3 um square the model bench's fit gave Q of 0.49 at
+ss_hot, 0.57 at tt and 0.65 at ff_cold, with 68 to 74 deg of phase
+margin. The closed loop was overdamped at every corner and the least
+bandwidth, 8.63 MHz at ss_hot, was only 0.63 of wo there. This is the
+loop that the closed-loop method replaces, and it cost bandwidth. Cc was
+set again by the method at the corner of least bandwidth, on the worst
+peaking over the 19 corners and the three output levels. The trials
+below changed Cc alone, on a copy of the project, and ran ``signoff sim
+signoff/crossings.toml ac loop noise model --schematic`` at the 19
+corners. The model bench stopped at every corner on a negative X to OUT
+coupling (see "Negative coupling from X to OUT"), so its Q comes from a
+second run of the same copies with that gate lifted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Cc
+     - Least bandwidth (MHz)
+     - Worst peaking (dB)
+     - Q at ss_hot
+     - Least phase margin (deg)
+     - Least gain margin (dB)
+     - Worst noise (uVrms)
+   * - C1, 22.5 um square
+     - 14.99
+     - 0.73
+     - 0.74
+     - 55.0
+     - 10.92
+     - 363.6
+   * - C2, 23.3 um square
+     - 13.48
+     - 0.27
+     - 0.66
+     - 58.3
+     - 11.54
+     - 357.3
+   * - C3, 24.0 um square
+     - 12.23
+     - 0.03
+     - 0.60
+     - 61.0
+     - 12.04
+     - 352.3
+
+The least bandwidth is at ff_1v62_hot_high in all three, with ss_hot
+close behind, and the worst peaking, phase margin and gain margin are at
+ff_1v62_cold_low. C1 leaves too little of the 0.8 dB of peaking for
+extraction and misses the 11 dB gain margin, and C3 puts Q under 0.65
+at ss_hot. C2 is kept: Q is 0.66 at ss_hot and 0.73 at
+ff_1v62_hot_high, inside the window of 0.65 to 0.69 at the slow corner.
+The noise stretch row was missed at 357.3 uVrms (ff_hot), which the
+buffer sinks then took back.
+
+Noise of the buffer sinks
+-------------------------
+
+With the method's Cc the per-device noise totals at ff_hot (ngspice
+``.noise`` from 1 Hz to 10 MHz with ``print all`` on the noise2 plot, on
+the copy of C2) gave M10 and M13 36 % of the output noise power, M1 and
+M2 24 %, M8 and M11 17 % and R1 11 %. They shared VBN
+and its 4 um channel with MB0, M5 and M7, so their gm/Id was the line's
+(about 10), and a smaller W/L on VBN would have lowered I10, not gm/Id.
+The sinks now have a gate line of their own, VBS, from an nfet_01v8
+diode MB7 at a tenth of their W/L, fed by MB6, a quarter of MB2 on VBP.
+MB7 and the sinks are 5 um long. The trials ran on a copy with Cc at
+23.3 um square (``signoff sim signoff/crossings.toml ac noise loop
+model supply psrr --schematic`` at the 19 corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Attempt
+     - I10 at tt (uA)
+     - Supply at tt (uA)
+     - Worst noise (uVrms)
+     - Result
+   * - S1, M10 and M13 10/5 um, MB7 1/5 um at 2.5 uA
+     - 29.4
+     - 181.4
+     - 334.4
+     - rejected: the narrow MB7 ran the sinks 18 % high, and the
+       supply current rose past 171 uA
+   * - S2, MB7 1.2/5 um, and the common-gate bias at 12.5 uA (MB3
+       40/3 um, MB4 and MB5 scaled with it, so VCB keeps its level)
+     - 24.0
+     - 168.1
+     - 327.7
+     - I10 under the tail's 25 uA
+   * - S3, MB7 1.15/5 um
+     - 25.1
+     - 170.4
+     - 329.1
+     - kept
+
+With S3 the same noise totals give M10 and M13 24 % of 328.3 uVrms at
+ff_hot, so their noise power fell to 0.56 of what it was. S3 meets every
+row on the schematic at the 19 corners (the same configuration with
+every bench), and the noise row at 330.1 uVrms at
+its worst (ss_1v98_hot_high) on the extracted core. The sinks run at
+gm/Id of 4.8 to 6.8 over the corners, and their VDS sat of 0.23 to
+0.35 V leaves Y 0.12 V or more with 1.4 V out (least at ss_cold, 0.17 V
+at ss_hot and 0.18 V at ff_1v62_hot_low, from the operating point with
+the schematic's device names). The loop gain at 0.9 V out rose, because
+the mirror carries 7.5 uA instead of 8 uA: its least is 338 at
+ff_1v62_hot_low. On the settle bench's rising steps M9 keeps 2.8 uA or
+more at the 19 corners (2.81 uA at ff_1v62_cold_high, from a copy of the
+settle deck that also saves the drain current of M9, run with
+``--schematic``).
