@@ -40,9 +40,8 @@ pending:
 	@cat signoff/pending
 
 table:
-	$(if $(RUN),,$(error set RUN to name the runs, as in make table RUN="signoff run signoff/driver.toml and signoff/crossings.toml"))
-	$(PYTHON) scripts/results_table.py build/signoff/driver/spec/values.csv \
-		--crossings build/signoff/crossings/spec/values.csv --run "$(RUN)"
+	$(if $(RUN),,$(error set RUN to name the run, as in make table RUN="signoff run signoff/driver.toml"))
+	$(PYTHON) scripts/results_table.py build/signoff/driver/spec/values.csv --run "$(RUN)"
 
 # matplotlib goes into a venv under build/ when the Python lacks it. Debian's
 # python3-matplotlib would need root and serves only /usr/bin/python3.
@@ -58,14 +57,14 @@ plots: layout
 	$$python scripts/datasheet_plots.py build/signoff/driver/spec --run "$(RUN)"
 	$(PYTHON_EXE) scripts/layout_png.py feedback_network opamp
 
-# the datasheet's table and plots, from the last whole runs of the three configurations
+# the datasheet's table and plots, from the last whole runs of the two configurations
 datasheet: plots
-	$(PYTHON) scripts/datasheet.py --spec build/signoff/driver/spec build/signoff/crossings/spec \
+	$(PYTHON) scripts/datasheet.py --spec build/signoff/driver/spec \
 		--core build/signoff/core/report.json --run "$(RUN)" --document doc/datasheet.rst
 
 # outside CI: gain at ff_hot and the worst crossing, offset at typical
 mismatch: layout
-	signoff sim signoff/crossings.toml gain --corner ff_hot,ff_1v62_hot_low --samples 100 -j $(JOBS) --out build/mismatch/gain
+	signoff sim signoff/driver.toml gain --corner ff_hot,ff_1v62_hot_low --samples 100 -j $(JOBS) --out build/mismatch/gain
 	signoff sim signoff/driver.toml offset --corner tt --samples 300 -j $(JOBS) --out build/mismatch/offset
 
 clean:

@@ -57,8 +57,7 @@ signoff/driver.toml and signoff/crossings.toml.
        sample capacitor's charge, with every buffer current tried (25 uA
        with the 20 uA tail as well).
      - settling row (rising edges to 1.4 V) and function row at every
-       corner of signoff/driver.toml and signoff/crossings.toml; the
-       M9 current runs are in doc/failures.rst (noise stretch row)
+       corner of signoff/driver.toml; the M9 current runs are in doc/failures.rst (noise stretch row)
    * - 4
      - A 4 um M6 needs about 0.24 V of VSD at ss, 1.62 V and 105 C with
        VOUT at 1.4 V, where 0.22 V is left.
@@ -88,9 +87,8 @@ signoff/driver.toml and signoff/crossings.toml.
        add poles. The model's wo and Q now come from the method's network
        with those nodes added (doc/failures.rst, "Model bandwidth from
        the method's equations").
-     - model_agreement row at every corner of signoff/driver.toml and
-       signoff/crossings.toml; model_bandwidth row and the pair_width
-       fault
+     - model_agreement row at every corner of signoff/driver.toml;
+       model_bandwidth row and the pair_width fault
    * - 7
      - The replica half adds its own random error. Four current sources
        of the buffer feed X and the diode node, and small sources at the
@@ -119,7 +117,7 @@ signoff/driver.toml and signoff/crossings.toml.
        in doc/failures.rst.
      - loop bench figures loop_gain_0v4, loop_gain_0v9, loop_gain_1v4
        and offset_systematic_mv, gain and gain_crossings rows, in
-       signoff/driver.toml and signoff/crossings.toml
+       signoff/driver.toml
    * - 9
      - Supply rejection at 1 MHz of 29.7 dB at ff_1v62_hot_low with
        1.4 V out, apparently resting on two large paths that cancel.
@@ -130,8 +128,7 @@ signoff/driver.toml and signoff/crossings.toml.
        to 187.5/1.5 um at the same W/L (less gate to charge at X), VCB
        got an RC filter (100 kohm, 2.3 pF), and MB3 is standard-Vt. The
        least is 36.3 dB at ff_1v62_hot_low, 1.4 V out.
-     - supply_rejection row in signoff/driver.toml and
-       signoff/crossings.toml
+     - supply_rejection row at every corner of signoff/driver.toml
    * - 10
      - Stretch noise row at 353 uVrms at typical and 433 at ff_hot, with
        56 % of the output noise power from the four buffer sources.
@@ -143,16 +140,16 @@ signoff/driver.toml and signoff/crossings.toml.
        tt and 335.6 at ff_hot on the schematic, and 334.2 at its worst
        (ss_1v98_hot_low) on the extracted core. Six attempts are in
        doc/failures.rst.
-     - noise stretch row at every corner of both configurations
+     - noise stretch row at every corner of signoff/driver.toml
    * - 11
      - The crossings were planned as a target outside CI, while all 19
        corners run in well under a minute per bench.
      - low
-     - signoff/crossings.toml includes the locked limits, lists the same
-       cells, benches and faults as signoff/driver.toml and adds 14
-       crossings, with a gain_crossings row of the project's own at
-       them. ``make test`` runs it in CI.
-     - signoff run signoff/crossings.toml in ``make test``
+     - signoff/driver.toml adds the 14 crossings to the corners of the
+       locked limits, with a gain_crossings row of the project's own at
+       them, so every corner and fault runs once. ``make test`` runs it
+       in CI.
+     - signoff run signoff/driver.toml in ``make test``
    * - 12
      - The ac, psrr and loop benches run at one output level (0.9 V),
        where M6 carries 60 uA. At 0.4 V it carries 47.5 uA, so Q rises,

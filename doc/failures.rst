@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each failure below was met while the circuit was brought up, first at
-the five corners and then at the 19 corners of signoff/crossings.toml.
+the five corners and then at the 19 corners of signoff/driver.toml.
 The cause and the fix are given. Where a later section replaced a fix,
 the earlier section says so.
 
@@ -87,7 +87,7 @@ Supply rejection of 29.7 dB at ff, 1.62 V and 105 C
 
 With VOUT at 1.4 V the supply rejection at 1 MHz was 29.7 dB at
 ff_1v62_hot_low, 30.0 dB at ff_1v62_hot_high and 31.3 dB at ss_hot
-(``signoff sim signoff/crossings.toml psrr --schematic``). Moving only
+(``signoff sim signoff/driver.toml psrr --schematic``). Moving only
 the source of MB3 to a clean supply dropped it to 11.9 dB, which looked
 like two large paths that cancel. They are not paths of the circuit.
 MB3's gate VBP comes from the MB2 diode and the gate capacitance of M8
@@ -127,7 +127,7 @@ the MB3/MB4 node (VCBG) and VCB instead: res_high_po_0p35 of 300 um
 pull-down on VCB. The first sample still comes 4 us after power-down
 release. The other attempts change one line of an op-amp block and were
 run from a copy of the project in build/ with ``signoff sim
-signoff/crossings.toml psrr ac loop gain`` at ff_hot, ff_1v62_hot_low,
+signoff/driver.toml psrr ac loop gain`` at ff_hot, ff_1v62_hot_low,
 ff_1v62_hot_high, ss_hot, ff_1v62_cold_low, ff_cold and ss_cold, on
 top of attempt 1.
 
@@ -185,7 +185,7 @@ top of attempt 1.
      - gain margin below the 11 dB reserve
 
 Attempt 1 was judged at all 19 corners with ``signoff sim
-signoff/crossings.toml psrr ac loop gain settle function supply -j 3``,
+signoff/driver.toml psrr ac loop gain settle function supply -j 3``,
 and attempt 2 with the same command. Attempt 2 keeps W/L of M6 at 125,
 so VSG6 and the headroom of M4 and M8 do not change, and it cuts the gate
 area of M6 by 44 %. Every output level and corner now has at least
@@ -264,7 +264,7 @@ The figures in the sections below come from one command per bench,
 
 ::
 
-    signoff sim signoff/crossings.toml BENCH --schematic -j 6 --corner \
+    signoff sim signoff/driver.toml BENCH --schematic -j 6 --corner \
       tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_1v62_cold_low,ss_1v62_hot_low,\
       ss_1v98_cold_low,ss_1v98_cold_high,ss_1v98_hot_low,ss_1v98_hot_high,\
       ff_1v62_cold_low,ff_1v62_cold_high,ff_1v62_hot_low,ff_1v62_hot_high,\
@@ -504,7 +504,7 @@ same three corners.
        phase there
      - 2.9, 3.2, 1.8 %
      - kept; 5.4 % at its worst (ss_cold) over the 19 corners
-       (``signoff sim signoff/crossings.toml model`` at every corner)
+       (``signoff sim signoff/driver.toml model`` at every corner)
 
 The node capacitances are measured rather than summed from device
 parameters. The characterisation holds X, D, Y, INN and VOUT at their

@@ -7,7 +7,7 @@ runs
 
 ::
 
-    signoff sim signoff/crossings.toml gain --corner ff_hot,ff_1v62_hot_low --samples 100 -j 6 --out build/mismatch/gain
+    signoff sim signoff/driver.toml gain --corner ff_hot,ff_1v62_hot_low --samples 100 -j 6 --out build/mismatch/gain
     signoff sim signoff/driver.toml offset --corner tt --samples 300 -j 6 --out build/mismatch/offset
 
 (signoff 1.6c, 2026-12-25). Both simulate opamp and feedback_network from

@@ -77,28 +77,26 @@ def printed(folder):
     return values
 
 
-def collect(spec_folders, bench, figure):
+def collect(spec, bench, figure):
     """Values of one figure by corner, over every run folder of the bench."""
     by_corner = {}
-    for spec in spec_folders:
-        folder = spec / bench
-        if not folder.is_dir():
+    folder = spec / bench
+    runs = sorted(folder.iterdir()) if folder.is_dir() else []
+    for run in runs:
+        if not run.is_dir():
             continue
-        for run in sorted(folder.iterdir()):
-            if not run.is_dir():
-                continue
-            values = printed(run)
-            name = "gain" if figure == "gain_error_pct" else figure
-            if name not in values:
-                raise DatasheetError(f"{run}: the bench printed no {name}")
-            value = values[name]
-            if figure == "gain_error_pct":
-                value = (abs(value) - 2) / 2 * 100
-            match = SAMPLE.match(run.name)
-            corner = match[1] if match else run.name
-            by_corner.setdefault(corner, []).append(value)
+        values = printed(run)
+        name = "gain" if figure == "gain_error_pct" else figure
+        if name not in values:
+            raise DatasheetError(f"{run}: the bench printed no {name}")
+        value = values[name]
+        if figure == "gain_error_pct":
+            value = (abs(value) - 2) / 2 * 100
+        match = SAMPLE.match(run.name)
+        corner = match[1] if match else run.name
+        by_corner.setdefault(corner, []).append(value)
     if not by_corner:
-        raise DatasheetError(f"no run of bench {bench} in {', '.join(str(spec) for spec in spec_folders)}")
+        raise DatasheetError(f"no run of bench {bench} in {spec}")
     return by_corner
 
 
@@ -171,10 +169,10 @@ def number(value):
     return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
-def table(spec_folders, values_csv, core_report):
+def table(spec, values_csv, core_report):
     lines = []
     for label, bench, figure, unit, netlist, limit in FIGURES:
-        least, typical, most, corners = summary(collect(spec_folders, bench, figure))
+        least, typical, most, corners = summary(collect(spec, bench, figure))
         lines.append((label, number(least[0]), number(typical), number(most[0]), unit, netlist,
                       f"{corners} corners" if corners > 1 else least[1], limit_text(limit),
                       status(limit, least[0], most[0])))
@@ -215,7 +213,7 @@ def splice(document, generated):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet table from the outputs of the sign-off runs")
-    parser.add_argument("--spec", nargs="+", type=Path, required=True, help="spec folders of the runs, driver first")
+    parser.add_argument("--spec", type=Path, required=True, help="spec folder of the driver's run")
     parser.add_argument("--core", type=Path, required=True, help="report.json of the core run")
     parser.add_argument("--run", required=True, help="the runs, named as they were made")
     parser.add_argument("--document", type=Path, help="document whose generated table is replaced")
@@ -223,10 +221,9 @@ def main(argv=None):
     if not args.run.strip():
         parser.error("--run is empty")
     try:
-        for spec in args.spec:
-            if not spec.is_dir():
-                raise DatasheetError(f"{spec}: no such folder")
-        generated = render(table(args.spec, args.spec[0] / "values.csv", args.core), args.run)
+        if not args.spec.is_dir():
+            raise DatasheetError(f"{args.spec}: no such folder")
+        generated = render(table(args.spec, args.spec / "values.csv", args.core), args.run)
         if args.document:
             splice(args.document, generated)
         else:

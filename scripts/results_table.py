@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("row", "where", "value", "unit", "netlist")
-CROSSING_SUFFIX = "_crossings"  # a row of the crossings run that repeats a locked row at the crossing corners
+CROSSING_SUFFIX = "_crossings"  # a row of our own that repeats a locked row at the crossings
 
 
 class TableError(Exception):
@@ -18,25 +18,38 @@ class TableError(Exception):
 
 # SPECIFICATION
 
-def read_rows(paths):
-    """The [[spec]] rows of each TOML file, in order; a name may appear once in all of them."""
-    rows = {}
-    for path in paths:
+def read_specification(paths):
+    """The [[spec]] rows of the TOML files in order, and the role of each [[corner]].
+
+    The corners of the first file (the locked limits) are the main corners,
+    and those that later files add are crossings. A row NAME_crossings
+    whose NAME is a row, with the same limits, is folded into NAME.
+    """
+    rows, roles = {}, {}
+    for number, path in enumerate(paths):
         try:
             with open(path, "rb") as handle:
-                entries = tomllib.load(handle).get("spec", [])
+                document = tomllib.load(handle)
         except OSError as error:
             raise TableError(f"{path}: {error.strerror}") from None
         except tomllib.TOMLDecodeError as error:
             raise TableError(f"{path}: {error}") from None
+        entries = document.get("spec", [])
         if not entries:
             raise TableError(f"{path}: no [[spec]] row")
+
+        for corner in document.get("corner", []):
+            name = corner.get("name", "")
+            if not name or name in roles:
+                raise TableError(f"{path}: a [[corner]] has no name of its own ({name!r})")
+            roles[name] = "crossings" if number else "values"
 
         for entry in entries:
             name = entry.get("name", "")
             if not name or name in rows:
                 raise TableError(f"{path}: a [[spec]] row has no name of its own ({name!r})")
-            rows[name] = {
+            row = {
+                "name": name,
                 "min": float(entry["min"]) if "min" in entry else None,
                 "max": float(entry["max"]) if "max" in entry else None,
                 "unit": entry.get("unit", ""),
@@ -46,7 +59,14 @@ def read_rows(paths):
                 "crossings": [],
                 "netlists": set(),
             }
-    return rows
+            locked = name[:-len(CROSSING_SUFFIX)] if name.endswith(CROSSING_SUFFIX) else None
+            if locked in rows:
+                bars = ("min", "max", "unit", "statistic", "stretch")
+                if any(row[bar] != rows[locked][bar] for bar in bars):
+                    raise TableError(f"{path}: row {name} differs from row {locked} in its limits")
+                row = rows[locked]
+            rows[name] = row
+    return rows, roles
 
 
 def margin(row, value):
@@ -72,12 +92,8 @@ def corner_of(where):
     return re.split(r"[ ,]", where, maxsplit=1)[0]
 
 
-def read_values(path, rows, key="values", skip_corners=(), fold=False):
-    """Add each line of a values.csv to its row's list under key.
-
-    With fold, a line of a row NAME_crossings that the specification lacks
-    counts for NAME. Lines at a corner in skip_corners are left out.
-    """
+def read_values(path, rows, roles):
+    """Add each line of a values.csv to its row, as a main corner or as a crossing."""
     try:
         with open(path, newline="") as handle:
             header, *lines = list(csv.reader(handle)) or [[]]
@@ -94,8 +110,6 @@ def read_values(path, rows, key="values", skip_corners=(), fold=False):
         if len(fields) != len(header):
             raise TableError(f"{place}: {len(fields)} fields, and the header has {len(header)}")
         name, where, text, unit, netlist = (fields[index] for index in places)
-        if fold and name not in rows and name.endswith(CROSSING_SUFFIX):
-            name = name[:-len(CROSSING_SUFFIX)]
         if name not in rows:
             raise TableError(f"{place}: row {name!r} is not in the specification")
         row = rows[name]
@@ -109,6 +123,9 @@ def read_values(path, rows, key="values", skip_corners=(), fold=False):
             raise TableError(f"{place}: row {name} is in {unit!r} here and in {row['unit']!r} in the specification")
         if not netlist:
             raise TableError(f"{place}: row {name} names no netlist")
+        corner = corner_of(where)
+        if corner not in roles:
+            raise TableError(f"{place}: corner {corner!r} of row {name} is in no [[corner]] of the specification")
 
         # A statistic row holds one value for each corner, not one for each sample.
         found = re.search(r", (\S+) of \d+ samples$", where)
@@ -116,14 +133,8 @@ def read_values(path, rows, key="values", skip_corners=(), fold=False):
         if statistic != row["statistic"]:
             raise TableError(f"{place}: row {name} has statistic {row['statistic']} in the specification, "
                              f"but this line is {'a ' + statistic if found else 'a single run'} ({where})")
-        if corner_of(where) in skip_corners:
-            continue
-        row[key].append((value, where))
+        row[roles[corner]].append((value, where))
         row["netlists"].add(netlist)
-
-
-def corners(rows):
-    return {corner_of(where) for row in rows.values() for _, where in row["values"]}
 
 
 # TABLE
@@ -168,12 +179,12 @@ def table_line(name, row, crossings):
     return "| " + " | ".join(cell.replace("|", r"\|") for cell in cells) + " |"
 
 
-def build(values_path, limits_paths, run, crossings_path=None):
-    rows = read_rows(limits_paths)
-    read_values(values_path, rows)
+def build(values_path, limits_paths, run):
+    rows, roles = read_specification(limits_paths)
+    read_values(values_path, rows, roles)
+    crossings = "crossings" in roles.values()
     head = ["Row", "Limit", "Worst", "Corner"]
-    if crossings_path:
-        read_values(crossings_path, rows, key="crossings", skip_corners=corners(rows), fold=True)
+    if crossings:
         head += ["Worst at the crossings", "Crossing"]
     head += ["Netlist", "Status"]
     lines = [
@@ -182,7 +193,7 @@ def build(values_path, limits_paths, run, crossings_path=None):
         "| " + " | ".join(head) + " |",
         "|" + "---|" * len(head),
     ]
-    lines += [table_line(name, row, bool(crossings_path)) for name, row in rows.items()]
+    lines += [table_line(name, row, crossings) for name, row in rows.items() if row["name"] == name]
     return "\n".join(lines) + "\n"
 
 
@@ -192,11 +203,10 @@ def main():
     parser.add_argument("--run", required=True, help="the run, as it is to be named above the table")
     parser.add_argument("--limits", nargs="+", type=Path,
                         default=[ROOT / "signoff" / "driver.limits.toml", ROOT / "signoff" / "driver.toml"],
-                        help="the TOML files that hold the [[spec]] rows, the locked limits first")
-    parser.add_argument("--crossings", help="spec/values.csv of a run that adds corners, shown beside the first")
+                        help="the TOML files that hold the [[spec]] and [[corner]] entries, the locked limits first")
     args = parser.parse_args()
     try:
-        text = build(args.values, args.limits, args.run, args.crossings)
+        text = build(args.values, args.limits, args.run)
     except TableError as error:
         sys.exit(f"results_table.py: {error}")
     sys.stdout.write(text)

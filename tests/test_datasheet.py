@@ -24,7 +24,7 @@ class Collect(unittest.TestCase):
     def test_least_typical_and_most_over_corners(self):
         for corner, value in (("tt", 12.0), ("ss_hot", 9.0), ("ff_cold", 18.0)):
             run(self.spec, "ac", corner, f"bw_mhz = {value}\npeaking_db = 0\n")
-        least, typical, most, corners = datasheet.summary(datasheet.collect([self.spec], "ac", "bw_mhz"))
+        least, typical, most, corners = datasheet.summary(datasheet.collect(self.spec, "ac", "bw_mhz"))
         self.assertEqual(least, (9.0, "ss_hot"))
         self.assertEqual(most, (18.0, "ff_cold"))
         self.assertEqual((typical, corners), (12.0, 3))
@@ -34,7 +34,7 @@ class Collect(unittest.TestCase):
             spec = Path(tempfile.mkdtemp()) / "spec"
             for corner, value in zip(("ss_cold", "ff_hot"), values):
                 run(spec, "loop", corner, f"loop_gain = {value}\n")
-            least, _, most, _ = datasheet.summary(datasheet.collect([spec], "loop", "loop_gain"))
+            least, _, most, _ = datasheet.summary(datasheet.collect(spec, "loop", "loop_gain"))
             self.assertEqual(least[0], 1.0)
             self.assertEqual(most[0], 3.0)
             self.assertEqual(least[1], "ss_cold" if values[0] == 1.0 else "ff_hot")
@@ -42,23 +42,23 @@ class Collect(unittest.TestCase):
     def test_samples_count_for_their_corner_and_the_gain_error(self):
         for number, value in enumerate((-1.99, -1.97), start=1):
             run(self.spec, "gain", f"tt_sample_{number}", f"gain = {value}\n")
-        by_corner = datasheet.collect([self.spec], "gain", "gain")
+        by_corner = datasheet.collect(self.spec, "gain", "gain")
         self.assertEqual(by_corner, {"tt": [-1.99, -1.97]})
         self.assertAlmostEqual(datasheet.summary(by_corner)[1], -1.98)
-        errors = datasheet.collect([self.spec], "gain", "gain_error_pct")["tt"]
+        errors = datasheet.collect(self.spec, "gain", "gain_error_pct")["tt"]
         self.assertAlmostEqual(errors[0], -0.5)
         self.assertAlmostEqual(errors[1], -1.5)
 
     def test_command_and_run_logs_are_read(self):
         run(self.spec, "model", "tt", "bw_model_mhz = 12.8\n", log="command.log")
-        self.assertEqual(datasheet.collect([self.spec], "model", "bw_model_mhz"), {"tt": [12.8]})
+        self.assertEqual(datasheet.collect(self.spec, "model", "bw_model_mhz"), {"tt": [12.8]})
 
     def test_missing_bench_figure_or_log_fails(self):
         with self.assertRaises(DatasheetError):
-            datasheet.collect([self.spec], "ac", "bw_mhz")
+            datasheet.collect(self.spec, "ac", "bw_mhz")
         run(self.spec, "ac", "tt", "bw_mhz = twelve\n")
         with self.assertRaises(DatasheetError):
-            datasheet.collect([self.spec], "ac", "bw_mhz")
+            datasheet.collect(self.spec, "ac", "bw_mhz")
         (self.spec / "ac" / "ss_hot").mkdir()
         with self.assertRaises(DatasheetError):
             datasheet.printed(self.spec / "ac" / "ss_hot")

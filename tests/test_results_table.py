@@ -9,15 +9,14 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "results_table.py"
 CASES = ROOT / "tests" / "cases"
 LIMITS = CASES / "limits_small.toml"
+CROSSING_LIMITS = CASES / "limits_crossings_small.toml"
 RUN = "signoff run signoff/driver.toml, test case"
 
 
-def run_script(values, limits=LIMITS, crossings=None):
+def run_script(values, limits=(LIMITS,)):
     command = [sys.executable, str(SCRIPT), str(values), "--run", RUN]
     if limits is not None:
-        command += ["--limits", str(limits)]
-    if crossings is not None:
-        command += ["--crossings", str(crossings)]
+        command += ["--limits", *(str(path) for path in limits)]
     return subprocess.run(command, capture_output=True, text=True, timeout=60)
 
 
@@ -92,8 +91,8 @@ class RowOrder(unittest.TestCase):
 class Crossings(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.results = [run_script(CASES / "values_small.csv", crossings=CASES / name)
-                       for name in ("crossings_small.csv", "crossings_small_reversed.csv")]
+        cls.results = [run_script(CASES / name, limits=(LIMITS, CROSSING_LIMITS))
+                       for name in ("values_crossings_small.csv", "values_crossings_small_reversed.csv")]
 
     def test_exit_status(self):
         for result in self.results:
@@ -106,12 +105,14 @@ class Crossings(unittest.TestCase):
         self.assertIn("| Row | Limit | Worst | Corner | Worst at the crossings | Crossing | Netlist | Status |",
                       self.results[0].stdout)
 
-    def test_lowest_crossing_beside_five_corners(self):
+    def test_lowest_crossing_beside_locked_corners(self):
+        # 7.9 MHz at a crossing is lower than any locked corner and stays out of the Worst column.
         rows = table_rows(self.results[0].stdout)
         self.assertEqual(rows["bandwidth"], ("at least 8 MHz", "8.2 MHz", "ss_hot", "7.9 MHz", "ff_1v62_hot_low",
                                              "configured", "missed at a crossing"))
 
     def test_highest_crossing_for_max(self):
+        # 320.5 ns at ss_hot is worse than every crossing and stays out of the crossing column.
         rows = table_rows(self.results[0].stdout)
         self.assertEqual(rows["settling"], ("at most 300 ns", "320.5 ns", "ss_hot", "140 ns", "ss_1v98_cold_high",
                                             "configured", "missed"))
@@ -120,30 +121,42 @@ class Crossings(unittest.TestCase):
         rows = table_rows(self.results[0].stdout)
         self.assertEqual(rows["gain"], ("-2.02 to -1.98 V/V", "-2.0165 V/V", "ss_hot sample 2", "-1.9801 V/V",
                                         "tt_high sample 2", "configured", "met"))
+        self.assertNotIn("gain_crossings", rows)
 
-    def test_five_corners_are_left_out_of_crossings(self):
-        # The crossings run repeats tt with a worse bandwidth than any crossing.
+    def test_row_without_crossings(self):
         rows = table_rows(self.results[0].stdout)
-        self.assertNotIn("tt", rows["bandwidth"][4])
         self.assertEqual(rows["offset"][3:5], ("", ""))
 
-    def test_garbled_crossings_fail(self):
-        result = run_script(CASES / "values_small.csv", crossings=CASES / "values_garbled.csv")
+    def test_garbled_crossing_fails(self):
+        result = run_script(CASES / "values_crossings_garbled.csv", limits=(LIMITS, CROSSING_LIMITS))
         self.assertNotEqual(result.returncode, 0)
+        self.assertIn("values_crossings_garbled.csv:3", result.stderr)
         self.assertIn("not a number", result.stderr)
 
-    def test_missing_crossings_fail(self):
-        result = run_script(CASES / "values_small.csv", crossings=CASES / "crossings_absent.csv")
+    def test_missing_crossing_limits_fail(self):
+        result = run_script(CASES / "values_crossings_small.csv", limits=(LIMITS, CASES / "limits_crossings_absent.toml"))
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("crossings_absent.csv", result.stderr)
+        self.assertIn("limits_crossings_absent.toml", result.stderr)
+
+    def test_crossing_without_its_limits_fails(self):
+        result = run_script(CASES / "values_crossings_small.csv")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("gain_crossings", result.stderr)
+
+    def test_undeclared_corner_fails(self):
+        result = run_script(CASES / "values_unknown_corner.csv", limits=(LIMITS, CROSSING_LIMITS))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("ss_1v62_cold_mid", result.stderr)
 
     def test_unknown_crossing_row_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            values = Path(folder) / "values.csv"
-            values.write_text("row,where,value,unit,netlist\nslew_crossings,tt_low,3,V/us,configured\n")
-            result = run_script(CASES / "values_small.csv", crossings=values)
+        result = run_script(CASES / "values_unknown_crossing_row.csv", limits=(LIMITS, CROSSING_LIMITS))
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("slew", result.stderr)
+        self.assertIn("slew_crossings", result.stderr)
+
+    def test_crossing_row_with_other_limits_fails(self):
+        result = run_script(CASES / "values_crossings_small.csv", limits=(LIMITS, CASES / "limits_crossings_loose.toml"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("differs from row gain", result.stderr)
 
 
 class Failures(unittest.TestCase):
@@ -157,7 +170,7 @@ class Failures(unittest.TestCase):
         self.assertFails(run_script(CASES / "values_absent.csv"), "values_absent.csv", "No such file")
 
     def test_missing_limits_file(self):
-        self.assertFails(run_script(CASES / "values_small.csv", CASES / "limits_absent.toml"), "limits_absent.toml")
+        self.assertFails(run_script(CASES / "values_small.csv", (CASES / "limits_absent.toml",)), "limits_absent.toml")
 
     def test_missing_column(self):
         self.assertFails(run_script(CASES / "values_no_value_column.csv"), "no column value")
@@ -204,8 +217,19 @@ class ProjectLimits(unittest.TestCase):
             result = run_script(values, limits=None)
         self.assertEqual(result.returncode, 0, result.stderr)
         rows = table_rows(result.stdout)
-        self.assertEqual(list(rows), [entry["name"] for entry in entries])
-        self.assertEqual(rows[first["name"]][2:], ("tt", "configured", "met"))
+        self.assertEqual(list(rows), [entry["name"] for entry in entries if entry["name"] != "gain_crossings"])
+        self.assertEqual(rows[first["name"]][2:], ("tt", "", "", "configured", "met"))
+
+    def test_project_crossings_fold_into_gain(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = Path(folder) / "values.csv"
+            values.write_text("row,where,value,unit,netlist\n"
+                              "gain,ff_hot sample 1,-1.9868,V/V,schematic\n"
+                              "gain_crossings,ff_1v62_hot_low sample 8,-1.9856,V/V,schematic\n")
+            result = run_script(values, limits=None)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        rows = table_rows(result.stdout)
+        self.assertEqual(rows["gain"][1:5], ("-1.9868 V/V", "ff_hot sample 1", "-1.9856 V/V", "ff_1v62_hot_low sample 8"))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,24 @@
 kind = "models"
 kit = "sky130"
 
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 105
+
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.98
+temp = -40
+
 [[spec]]
 name = "gain"
 figure = "gain.gain"

@@ -56,11 +56,11 @@ Results of signoff run signoff/driver.toml and signoff run signoff/crossings.tom
 Each row is judged at the five corners of the locked limits, with
 fixed-seed mismatch for gain (10 samples at each corner) and offset (30
 samples at typical), and the supply current at typical only. The crossings
-columns come from signoff/crossings.toml, which adds 14 corners: every
-combination of ss or ff, 1.62 or 1.98 V, -40 or 105 C and low or high
-passives that the five corners leave out, and typical transistors with
-low and with high passives; its gain_crossings row holds the gain limits
-at those corners. Both runs simulate opamp and feedback_network from
+columns are the 14 corners that signoff/driver.toml adds to those five.
+They are every combination of ss or ff, 1.62 or 1.98 V, -40 or 105 C and
+low or high passives that the five corners leave out, and typical
+transistors with low and with high passives. The gain_crossings row of
+signoff/driver.toml holds the gain limits at those corners. Both runs simulate opamp and feedback_network from
 Magic's capacitance extraction of the drawn cells
 (build/signoff/NAME/netlists/) and bias_network, which is not drawn, from
 its schematic; the Netlist column repeats signoff's label of such mixed
@@ -158,12 +158,11 @@ scripts/layout_png.py after `make layout`.
     make layout    # build/gds/ from layout/core.py
     make model     # the model's self-checking bench in Icarus
     make mismatch  # outside CI: 100 gain samples at ff_hot and ff_1v62_hot_low, 300 offset samples at tt
-    make table RUN="..."      # the results table above, from the last driver and crossings runs
-    make datasheet RUN="..."  # the datasheet's table and plots, from the last runs of all three configurations
+    make table RUN="..."      # the results table above, from the last driver run
+    make datasheet RUN="..."  # the datasheet's table and plots, from the last driver and core runs
 
-`make test` is what CI runs (.ci/run). It runs signoff/core.toml,
-signoff/driver.toml and signoff/crossings.toml. The driver and crossings
-configurations also plant two faults: cc_bypass (Cc returned straight to
+`make test` is what CI runs (.ci/run). It runs signoff/core.toml and
+signoff/driver.toml, and the driver configuration also plants two faults: cc_bypass (Cc returned straight to
 X in the schematic and in layout/core.py), which must fail the peaking
 row, and pair_width (the input pair 3 um wide instead of 30 um, in the
 schematic and so in the drawn pair, which layout/core.py sizes from
