@@ -25,7 +25,7 @@ fault.
               |        current_buffer <---Y-----|---Cc
               |        M8..M13                  |
               +-------------- opamp ------------+
-                     ^ VBN, VBP, VCB, PDB
+                     ^ VBN, VBP, VBS, VCB, PDB
    IBIAS, PD --> bias_network
 ```
 
@@ -92,22 +92,26 @@ starts from a supply ramp with PD high and releases it.
 
 | Block | File | Devices |
 |---|---|---|
-| bias_network | spice/bias_network.spice | 10 uA nfet_01v8 diode, mirrors to VBN and VBP (MB2 pfet_01v8 32/3), common-gate bias VCB (MB3 pfet_01v8 48/3, 15 uA) with a 100 kohm, 2.3 pF filter, power-down switches |
+| bias_network | spice/bias_network.spice | 10 uA nfet_01v8 diode, mirrors to VBN and VBP (MB2 pfet_01v8 32/3), the buffer sinks' line VBS (MB7 nfet_01v8 1.15/5 at 2.5 uA), common-gate bias VCB (MB3 pfet_01v8 40/3, 12.5 uA) with a 100 kohm, 2.3 pF filter, power-down switches |
 | input_stage | spice/input_stage.spice | M1, M2 nfet_01v8_lvt 30/1.5, M3, M4 pfet_01v8_lvt 20/1.25, M5 tail 25 uA |
 | second_stage | spice/second_stage.spice | M6 pfet_01v8_lvt 187.5/1.5, M7 sink 60 uA |
-| current_buffer | spice/current_buffer.spice | M8, M11 pfet_01v8 96/3 (30 uA), M9, M12 nfet_01v8 24/1.2, M10, M13 nfet_01v8 20/4 (25 uA) |
-| feedback_network | spice/feedback_network.spice | R1, R2 from six res_high_po_2p85 units, Cc cap_mim_m3_1 26.3 um square (near 1.4 pF) |
+| current_buffer | spice/current_buffer.spice | M8, M11 pfet_01v8 96/3 (30 uA), M9, M12 nfet_01v8 24/1.2, M10, M13 nfet_01v8 10/5 on VBS (25 uA) |
+| feedback_network | spice/feedback_network.spice | R1, R2 from six res_high_po_2p85 units, Cc cap_mim_m3_1 23.3 um square (near 1.1 pF) |
 | opamp | spice/opamp.spice | input_stage, second_stage, current_buffer |
 | mahogany_driver | spice/mahogany_driver.spice | bias_network, opamp, feedback_network |
 
 With the method's equations (31) to (38), gm1/Cc sets the gain-bandwidth,
 gm6 over the capacitance at X sets the second stage's transition
-frequency wT6, and Cc sets Q at a given natural frequency. The method
-places the current buffer's gm9/(Cc + Cgs9) at wT6 to cancel the third
-pole (its condition (24)). Here it is 0.31 to 0.50 of wT6, and Cc was
-set on the transistors' own peaking and bandwidth instead, so the
-method's (34) and (35) alone put the bandwidth 19 to 26 % low. The
-model takes that into account (doc/datasheet.rst).
+frequency wT6, and Cc sets Q at a given natural frequency. Cc is sized
+by the method at the corner of least bandwidth: the closed-loop Q of the
+model bench's fit is 0.66 at ss_hot, inside a window of 0.65 to 0.69
+there, and Q rises with the speed of the corner to 0.98 at
+ff_1v62_cold_low, which bounds the peaking. The method places the
+current buffer's gm9/(Cc + Cgs9) at wT6 to cancel the third pole (its
+condition (24)). Here it falls short of wT6 (the model bench's
+pole_ratio), so the method's (34) and (35) alone put the bandwidth well
+below the transistors'. The model takes that into account
+(doc/datasheet.rst).
 
 X sits at VDD - VSG6. M6 and the mirror M3, M4 are lvt, so that X stays
 high enough for the pair at ss, 1.62 V and -40 C. The buffer sources M8
@@ -115,9 +119,11 @@ and M11 and the bias devices MB2 and MB3 only set VBP, so they are
 standard-Vt: at ff and 105 C, where X is only 0.37 V below VDD, their
 lower gds keeps the first stage's gain and the low-frequency loop gain
 above 200 at mid-range. The mirror carries only what the buffer leaves
-over (about 8 uA). The pair runs at 25 uA with Cc scaled to it, which
-lowers the noise that the buffer sources refer to the input, and I10
-stays above the Cc current of a rising step so that M9 keeps conducting.
+over (7.5 uA). The pair runs at 25 uA, which lowers the noise that the
+buffer sources refer to the input, and I10 stays above the Cc current of
+a rising step so that M9 keeps conducting. The buffer sinks M10 and M13
+have a gate line of their own (VBS) at half the VBN line's gm/Id, which
+lowers their drain current noise inside the headroom of Y.
 
 Every size carries its reason beside the device in the netlist. The
 design review's findings and the tests that cover them are in
