@@ -44,12 +44,30 @@ set wr_singlescale
 set wr_vecnames
 save i(vpin_meter) i(vbias_meter) v(pd) v(vin_pin) v(vref_pin) v(vout)
 
+* TIME STEP
+* The step is 0.5 ns only from 100 ns before PD falls until 5 us after,
+* the longest wake-up that the measure accepts. The tran lines give no
+* tmax, so ngspice limits the step to tstep, or to a fiftieth of the run
+* (600 ns) while nostepsizelimit is set, and it reads that variable again
+* at every resume. A tmax on the tran line would hold everywhere.
+stop when time = 19.9u
+stop when time = 25u
+
 alter vin dc = 0.65
-tran 0.1n 30u 0 0.5n
+set nostepsizelimit
+tran 0.5n 30u
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
 wrdata powerdown_1v4.txt i(vpin_meter) i(vbias_meter) v(pd) v(vin_pin) v(vref_pin) v(vout)
 
 alter vin dc = 1.15
-tran 0.1n 30u 0 0.5n
+tran 0.5n 30u
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
 wrdata powerdown_0v4.txt i(vpin_meter) i(vbias_meter) v(pd) v(vin_pin) v(vref_pin) v(vout)
 .endc
 

@@ -353,18 +353,18 @@ LN_WAKE = math.log(0.75 / BAND)  # the output moves 0.75 V on wake-up
 WAKE_COLUMNS = ("time", "i(vpin_meter)", "i(vbias_meter)", "v(pd)", "v(vin_pin)", "v(vref_pin)", "v(vout)")
 
 
-def wake_grid(stop):
-    """20 ns steps while nothing moves, 1 ns around the wake-up."""
-    time = grid(0, 19.9e-6, 20e-9)[:-1] + grid(19.9e-6, 26e-6, 1e-9)[:-1] + grid(26e-6, 30e-6, 20e-9)
+def wake_grid(stop, coarse=20e-9, fine=1e-9, fine_stop=26e-6):
+    """Coarse steps while nothing moves, fine ones around the wake-up."""
+    time = grid(0, 19.9e-6, coarse)[:-1] + grid(19.9e-6, fine_stop, fine)[:-1] + grid(fine_stop, 30e-6, coarse)
     return [now for now in time if now <= stop]
 
 
-def wake_waveforms(vin, current, tau, delay=0.0, edge_time=1e-9, fall=PD_FALL, stop=30e-6, rising=False):
+def wake_waveforms(vin, current, tau, delay=0.0, edge_time=1e-9, fall=PD_FALL, stop=30e-6, rising=False, steps=()):
     """Supply ramp with PD high, a known current asleep, and a first-order wake-up from the PD 50 % point."""
     final = 0.9 - 2 * (vin - 0.9)
     middle = fall + edge_time / 2
     columns = {name: [] for name in WAKE_COLUMNS}
-    for now in wake_grid(stop):
+    for now in wake_grid(stop, *steps):
         supply = ramp(now, 0, 1e-6, 0, 1.8)
         if rising:
             pd = ramp(now, fall, edge_time, 0, supply)
@@ -419,6 +419,18 @@ class PowerdownTest(Folder):
         self.assertAlmostEqual(figures["wakeup_ns"], slow, delta=0.2)
         self.assertAlmostEqual(figures["idd_pd_ua_1v4"], 2.5e-3, delta=1e-9)
         self.assertAlmostEqual(figures["idd_pd_ua"], 2.5e-3, delta=1e-9)
+
+    def test_bench_time_steps(self):
+        # The bench steps 600 ns outside 19.9 to 25 us and 0.5 ns inside.
+        steps = (600e-9, 0.5e-9, 25e-6)
+        figures = self.run_powerdown(
+            wake_waveforms(0.65, 1.5e-9, 300e-9, delay=400e-9, steps=steps),
+            wake_waveforms(1.15, 2.5e-9, 200e-9, delay=300e-9, steps=steps),
+        )
+        self.assertAlmostEqual(figures["wakeup_ns"], 400 + 300 * LN_WAKE, delta=0.2)
+        self.assertAlmostEqual(figures["wakeup_ns_0v4"], 300 + 200 * LN_WAKE, delta=0.2)
+        self.assertAlmostEqual(figures["idd_pd_ua"], 2.5e-3, delta=1e-9)
+        self.assertAlmostEqual(figures["idd_pd_ua_1v4"], 1.5e-3, delta=1e-9)
 
     def test_timed_from_pd_midpoint(self):
         # A 10 ns PD edge puts its 50 % point 5 ns after its start.
