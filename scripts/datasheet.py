@@ -43,7 +43,10 @@ FIGURES = (
     ("Output, most with the input overdriven", "model", "vout_max_v", "V", EXTRACTED, NONE),
     ("-3 dB bandwidth of the model", "model", "bw_model_mhz", "MHz", MODEL, (8, None, True)),
     ("Model against transistors, -3 dB bandwidth", "model", "bw_error_pct", "%", MODEL, (None, 10, False)),
+    ("Closed-loop Q of the model's fit, 0.9 V out", "model", "q", "", MODEL, NONE),
 )
+# figures whose least and largest values are printed with their corners
+WITH_CORNERS = ("q",)
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 
@@ -169,11 +172,20 @@ def number(value):
     return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
+def extremes(figure, least, most):
+    """Min and Max cells of a figure, with their corners where the figure asks for them."""
+    low, high = number(least[0]), number(most[0])
+    if figure in WITH_CORNERS:
+        return f"{low} ({least[1]})", f"{high} ({most[1]})"
+    return low, high
+
+
 def table(spec, values_csv, core_report):
     lines = []
     for label, bench, figure, unit, netlist, limit in FIGURES:
         least, typical, most, corners = summary(collect(spec, bench, figure))
-        lines.append((label, number(least[0]), number(typical), number(most[0]), unit, netlist,
+        low, high = extremes(figure, least, most)
+        lines.append((label, low, number(typical), high, unit, netlist,
                       f"{corners} corners" if corners > 1 else least[1], limit_text(limit),
                       status(limit, least[0], most[0])))
 

@@ -102,6 +102,14 @@ class Status(unittest.TestCase):
         self.assertTrue(datasheet.status((-2.02, -1.98, False), -2.03, -1.99).startswith("unmet"))
         self.assertEqual(datasheet.status(datasheet.NONE, 1.0, 2.0), "")
 
+    def test_q_carries_the_corners_of_its_extremes(self):
+        for corners in (("ss_hot", "ff_1v62_cold_low"), ("ff_1v62_cold_low", "ss_hot")):
+            with self.subTest(corners=corners):
+                low, high = datasheet.extremes("q", (0.6601, corners[0]), (0.9807, corners[1]))
+                self.assertEqual(low, f"0.6601 ({corners[0]})")
+                self.assertEqual(high, f"0.9807 ({corners[1]})")
+        self.assertEqual(datasheet.extremes("bw_mhz", (13.06, "ss_hot"), (25.87, "ff_cold")), ("13.06", "25.87"))
+
     def test_limit_text(self):
         self.assertEqual(datasheet.limit_text((-2.02, -1.98, False)), "-2.02 to -1.98")
         self.assertEqual(datasheet.limit_text((8, None, True)), "at least 8 (own)")
