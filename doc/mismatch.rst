@@ -13,7 +13,7 @@ runs
 (signoff 1.6c, 2026-12-25). Both simulate opamp and feedback_network from
 Magic's capacitance extraction of the drawn cells and bias_network from
 its schematic. ff_1v62_hot_low is the crossing with the worst gain sample
-in ``signoff run signoff/crossings.toml``. The mean and standard
+in ``signoff run signoff/driver.toml``. The mean and standard
 deviation of the gain were computed from build/mismatch/gain/spec/values.csv.
 
 .. list-table::

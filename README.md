@@ -162,9 +162,9 @@ scripts/layout_png.py after `make layout`.
     make datasheet RUN="..."  # the datasheet's table and plots, from the last driver and core runs
 
 `make test` is what CI runs (.ci/run). It runs signoff/core.toml and
-signoff/driver.toml, and the driver configuration also plants two faults: cc_bypass (Cc returned straight to
-X in the schematic and in layout/core.py), which must fail the peaking
-row, and pair_width (the input pair 3 um wide instead of 30 um, in the
+signoff/driver.toml, and the driver configuration also plants two
+faults: cc_bypass (Cc returned straight to X in the schematic and in
+layout/core.py), which must fail the peaking row, and pair_width (the input pair 3 um wide instead of 30 um, in the
 schematic and so in the drawn pair, which layout/core.py sizes from
 it), which must fail the model_bandwidth row. The benches are plain
 ngspice decks in bench/, and bench/fixture.spice holds the package model
@@ -173,7 +173,13 @@ measurement scripts bench/measure_time.py and bench/measure_frequency.py
 read what each deck writes and print its figures, and tests/ holds their
 tests. The power-down bench (bench/powerdown.spice) reads the VDD
 current with PD high from a transient and times the wake-up at every
-corner. The mismatch results are in doc/mismatch.rst.
+corner. Its time step is 0.5 ns only from just before PD falls until
+5 us after. The mismatch results are in doc/mismatch.rst.
+
+CI must finish within 30 minutes on a 2-core machine. On two cores of
+this machine the driver run took 11 min 19 s (about 21 CPU-minutes,
+three quarters of it in the function, power-down and settle benches)
+and the core run 8 s.
 
 The model bench is a command, model/characterise.py. At each corner it
 simulates the same netlists as the other benches, reads the operating
