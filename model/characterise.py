@@ -245,6 +245,43 @@ PROBES = (
 )
 
 
+# Node totals and Cc must read positive. The X to OUT coupling is a few fF,
+# near what the probe resolves, and can read slightly below zero.
+TOTALS = ("cx_total", "cout_total", "cy_total", "cinn", "cd", "cc")
+COUPLING_FLOOR = 0.01  # most negative cxo, as a share of cx_total, that counts as zero
+
+
+def node_capacitances(readings):
+    """Capacitances of the small-signal network from the probes' readings, and the readings clipped to zero.
+
+    A coupling that reads below zero is taken as zero, which means that the
+    probe cannot tell it from no coupling at all. One below the floor is a
+    broken reading and fails, as does a total that is not positive.
+    """
+    for name in TOTALS + ("cxo",):
+        value = readings.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{name} = {value!r} is not a number")
+    for name in TOTALS:
+        if readings[name] <= 0:
+            raise MeasureError(f"{name} = {readings[name]:.4g} F is not a positive capacitance")
+    clipped = {}
+    cxo = readings["cxo"]
+    if cxo < 0:
+        if cxo < -COUPLING_FLOOR * readings["cx_total"]:
+            raise MeasureError(f"cxo = {cxo:.4g} F is more negative than {COUPLING_FLOOR:.0%} of cx_total "
+                               f"({readings['cx_total']:.4g} F)")
+        clipped["cxo"] = cxo
+        cxo = 0.0
+    capacitances = {
+        "cxo": cxo,
+        "cx": readings["cx_total"] - cxo,
+        "cy": readings["cy_total"] - readings["cc"],
+        "cl": LOAD_F + readings["cout_total"] - readings["cc"] - cxo,
+    }
+    return capacitances, clipped
+
+
 def probe_lines(omega):
     lines, previous = [], None
     for driven, readings in PROBES:
@@ -438,9 +475,11 @@ def main():
     probe_top = top_level(subckts, "opamp_probe")
     log = simulate(capacitance_deck(header, netlist, probe_top, probe_subckt(cells), point), "capacitance", folder)
     point.update(read_printed(log, ("r1", "r2") + tuple(name for _, readings in PROBES for name, _, _ in readings)))
-    point["cx"] = point["cx_total"] - point["cxo"]
-    point["cy"] = point["cy_total"] - point["cc"]
-    point["cl"] = LOAD_F + point["cout_total"] - point["cc"] - point["cxo"]
+    cxo_read = point["cxo"]
+    capacitances, clipped = node_capacitances(point)
+    point.update(capacitances)
+    for name, value in clipped.items():
+        print(f"note: {name} read {value:.4g} F and is taken as zero", file=sys.stderr)
 
     params = parameters(point)
     freqs, gains = model_response(params, (point["vout_low"], point["vout_high"]), folder)
@@ -471,6 +510,7 @@ def main():
         "cc_pf": point["cc"] * 1e12,
         "cx_pf": point["cx"] * 1e12,
         "cxo_pf": point["cxo"] * 1e12,
+        "cxo_read_pf": cxo_read * 1e12,
         "cd_pf": point["cd"] * 1e12,
         "cy_pf": point["cy"] * 1e12,
         "cinn_pf": point["cinn"] * 1e12,

@@ -4,6 +4,7 @@ import math
 # Operating-point quantities that the parameters need, in SI units
 INPUTS = ("gm1", "gm3", "gm4", "gm6", "gm9", "gmb9", "i5", "i7", "i10",
           "cc", "cx", "cxo", "cd", "cy", "cinn", "cl", "r1", "r2")
+COUPLINGS = ("cxo",)  # zero where the probe resolves no coupling
 SWEEP = (1e4, 1e10, 100)  # Hz, from, to, points per decade; bisection refines the crossing
 
 
@@ -17,7 +18,12 @@ def check(point):
         raise MethodError(f"operating point lacks {', '.join(missing)}")
     for name in INPUTS:
         value = point[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MethodError(f"{name} = {value!r} is not a number")
+        if name in COUPLINGS:
+            if value < 0:
+                raise MethodError(f"{name} = {value!r} is negative")
+        elif value <= 0:
             raise MethodError(f"{name} = {value!r} is not a positive number")
 
 

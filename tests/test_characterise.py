@@ -82,6 +82,55 @@ class Printed(unittest.TestCase):
                 characterise.read_printed(self.write(text), ("gm1",))
 
 
+class Capacitances(unittest.TestCase):
+    NAMES = ("r1", "r2", "cx_total", "cout_total", "cc", "cxo", "cy_total", "cinn", "cd")
+
+    def readings(self, **changes):
+        values = {"cx_total": 1.03e-12, "cout_total": 1.82e-12, "cc": 1.25e-12, "cxo": 4.6e-15,
+                  "cy_total": 1.39e-12, "cinn": 0.21e-12, "cd": 0.27e-12}
+        values.update(changes)
+        return values
+
+    def test_coupling_is_taken_off_x_and_out(self):
+        found, clipped = characterise.node_capacitances(self.readings())
+        self.assertEqual(clipped, {})
+        self.assertEqual(found["cxo"], 4.6e-15)
+        self.assertAlmostEqual(found["cx"], 1.0254e-12, delta=1e-20)
+        self.assertAlmostEqual(found["cy"], 0.14e-12, delta=1e-20)
+        self.assertAlmostEqual(found["cl"], 2.5654e-12, delta=1e-20)
+
+    def test_small_negative_coupling_is_taken_as_zero(self):
+        readings = characterise.read_printed(CASES / "capacitance_negative_cxo.log", self.NAMES)
+        found, clipped = characterise.node_capacitances(readings)
+        self.assertEqual(clipped, {"cxo": -3.06e-15})
+        self.assertEqual(found["cxo"], 0.0)
+        self.assertEqual(found["cx"], 1.03e-12)
+        self.assertAlmostEqual(found["cl"], 2.57e-12, delta=1e-20)
+
+    def test_coupling_below_the_floor_fails(self):
+        found, clipped = characterise.node_capacitances(self.readings(cxo=-9e-15))
+        self.assertEqual((found["cxo"], clipped), (0.0, {"cxo": -9e-15}))
+        with self.assertRaisesRegex(MeasureError, "cxo"):
+            characterise.node_capacitances(self.readings(cxo=-11e-15))
+
+    def test_total_that_is_not_positive_fails(self):
+        readings = characterise.read_printed(CASES / "capacitance_negative_total.log", self.NAMES)
+        with self.assertRaisesRegex(MeasureError, "cx_total"):
+            characterise.node_capacitances(readings)
+        for name in characterise.TOTALS:
+            for bad in (-1e-13, 0.0):
+                with self.subTest(name=name, bad=bad), self.assertRaisesRegex(MeasureError, name):
+                    characterise.node_capacitances(self.readings(**{name: bad}))
+
+    def test_missing_or_garbled_reading_fails(self):
+        readings = self.readings()
+        del readings["cxo"]
+        for values in (readings, self.readings(cxo=float("nan")), self.readings(cc="1.25e-12"),
+                       self.readings(cd=None)):
+            with self.subTest(values=values), self.assertRaises(MeasureError):
+                characterise.node_capacitances(values)
+
+
 class Tones(unittest.TestCase):
     def write(self, text):
         path = Path(tempfile.mkdtemp()) / "vvp.log"

@@ -111,6 +111,17 @@ class Parameters(unittest.TestCase):
         slow_sink = method.parameters(point(i5=20e-6, i7=30e-6, cc=1e-12, cl=2e-12))
         self.assertAlmostEqual(slow_sink["slew_fall"], 10e6, delta=1)
 
+    def test_coupling_of_zero_is_accepted_and_a_negative_one_fails(self):
+        params = method.parameters(point(cxo=0.0))
+        nearly = method.parameters(point(cxo=1e-21))
+        self.assertAlmostEqual(params["wo"] / nearly["wo"], 1, delta=1e-9)
+        self.assertAlmostEqual(params["q"] / nearly["q"], 1, delta=1e-9)
+        with self.assertRaisesRegex(MethodError, "cxo"):
+            method.parameters(point(cxo=-1e-15))
+        for name in ("cx", "cc", "cl"):
+            with self.subTest(name=name), self.assertRaisesRegex(MethodError, name):
+                method.parameters(point(**{name: 0.0}))
+
     def test_missing_or_garbled_values_fail(self):
         for name in ("gm1", "cx", "cl"):
             values = point()
