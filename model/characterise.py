@@ -62,15 +62,16 @@ def read_subckts(text):
 
 
 def flatten(subckts, instances, path=""):
-    """Kit devices of a list of instances, with their nets named at the top level.
+    """Kit devices and plain resistors of a list of instances, with their nets named at the top level.
 
-    Each device is (path, model, nets); a net local to a subcircuit gets the
-    instance path as its prefix, as ngspice names it.
+    Each device is (path, model, nets), and a plain resistor has the model r.
+    A net local to a subcircuit gets the instance path as its prefix, as
+    ngspice names it.
     """
     devices = []
     for name, nets, target, params in instances:
         if target not in subckts:
-            if target.startswith("sky130_fd_pr__"):
+            if target.startswith("sky130_fd_pr__") or target == "r":
                 devices.append((path + name, target, nets))
             continue
         ports, elements = subckts[target]
@@ -81,8 +82,65 @@ def flatten(subckts, instances, path=""):
         for element, element_nets, element_target, element_params in elements:
             named = [mapping.get(net, net if net in ("0", "gnd") else f"{path}{name}.{net}") for net in element_nets]
             local.append((element, named, element_target, element_params))
-        devices += flatten(subckts, [item for item in local if item[2] != "c" and item[2] != "r"], f"{path}{name}.")
+        devices += flatten(subckts, [item for item in local if item[2] != "c"], f"{path}{name}.")
     return devices
+
+
+def conductors(devices):
+    """MOSFET channels and resistors of a device list, each (path, gate, ends).
+
+    ends is the set of the two channel or resistor terminals, and a resistor
+    has no gate.
+    """
+    found = []
+    for path, model, terminals in devices:
+        if "fet" in model:
+            found.append((path, terminals[1], frozenset((terminals[0], terminals[2]))))
+        elif model == "r" or model.startswith("sky130_fd_pr__res"):
+            found.append((path, None, frozenset(terminals[:2])))
+    return [item for item in found if len(item[2]) == 2]
+
+
+def reaches_vss(elements, node, vss, above):
+    """Whether node is VSS or reaches it through a chain of elements with no branch on its nodes.
+
+    above holds the paths of the elements that end on node from above.
+    Parallel elements between the same two nodes count as one link.
+    """
+    for _ in range(len(elements) + 1):
+        if node == vss:
+            return True
+        below = [(path, ends) for path, _, ends in elements if node in ends and path not in above]
+        onward = {net for _, ends in below for net in ends - {node}}
+        if len(onward) != 1:
+            return False
+        above = {path for path, _ in below}
+        node = onward.pop()
+    return False
+
+
+def sink(devices, y, vss, m9):
+    """Paths of the buffer's sink M10, found by its place whatever its gate.
+
+    The sink is a MOSFET from Y, other than M9, whose lower terminal is VSS
+    or reaches VSS through degeneration: resistors or MOSFET channels in
+    series, with no other branch on their nodes. Fingers with the same gate
+    and the same lower node are one sink.
+    """
+    elements = conductors(devices)
+    groups = {}
+    for path, gate, ends in elements:
+        if gate is not None and y in ends and path not in m9:
+            (lower,) = ends - {y}
+            groups.setdefault((gate, lower), []).append(path)
+    found = {key: paths for key, paths in groups.items() if reaches_vss(elements, key[1], vss, set(paths))}
+    if not found:
+        raise MeasureError(f"no sink M10 from {y} down to {vss}")
+    if len(found) > 1:
+        described = "; ".join(f"{', '.join(paths)} (gate {gate}, lower terminal {lower})"
+                              for (gate, lower), paths in found.items())
+        raise MeasureError(f"{len(found)} devices from {y} down to {vss} could each be M10: {described}")
+    return next(iter(found.values()))
 
 
 def roles(devices, nets):
@@ -125,7 +183,7 @@ def roles(devices, nets):
     if len(y) != 1:
         raise MeasureError("M9 has no single source")
     y = y.pop()
-    found["m10"] = pick([d for d in gated(nets["vbn"]) if d[2] == {y, nets["vss"]}], "M10")
+    found["m10"] = sink(devices, y, nets["vss"], set(found["m9"]))
     mirror = set.union(*(sides for _, _, sides in pair_inn)) - {tail}
     if len(mirror) != 1:
         raise MeasureError("the INN device of the pair has no single drain")

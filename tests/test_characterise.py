@@ -61,6 +61,53 @@ class Roles(unittest.TestCase):
             characterise.probe_subckt(self.cells.replace(".subckt opamp ", ".subckt amplifier "))
 
 
+class Sink(unittest.TestCase):
+    def setUp(self):
+        self.degenerated = (CASES / "model_driver_degenerated.spice").read_text()
+
+    def test_sink_on_its_own_gate_line(self):
+        found, _, _, y, _ = characterise.roles(driver((CASES / "model_driver_own_gate.spice").read_text()), NETS)
+        self.assertEqual(y, "y")
+        self.assertEqual(found["m10"], ["xamp.x11"])
+        self.assertEqual((found["m5"], found["m7"], found["m9"]), (["xamp.x5"], ["xamp.x8"], ["xamp.x10"]))
+
+    def test_degenerated_sink_is_found_with_both_fingers(self):
+        found, models, x, y, d = characterise.roles(driver(self.degenerated), NETS)
+        self.assertEqual(found["m10"], ["xamp.x11", "xamp.x15"])
+        self.assertEqual(found["m9"], ["xamp.x10"])
+        lines = characterise.operating_point(x, y, d, found, models).splitlines()
+        self.assertIn("let i10 = abs(@m.xamp.x11.msky130_fd_pr__nfet_01v8[id])"
+                      " + abs(@m.xamp.x15.msky130_fd_pr__nfet_01v8[id])", lines)
+
+    def test_stacked_series_and_plain_degeneration(self):
+        resistor = "X16 s VSS VSS sky130_fd_pr__res_high_po_0p35 l=20"
+        for below in ("X16 s VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4",
+                      "X16 s n1 VSS sky130_fd_pr__res_high_po_0p35 l=10\nX18 VSS n1 VSS sky130_fd_pr__res_high_po_0p35 l=10",
+                      "R16 s VSS 5k"):
+            with self.subTest(below=below):
+                found, _, _, _, _ = characterise.roles(driver(self.degenerated.replace(resistor, below)), NETS)
+                self.assertEqual(found["m10"], ["xamp.x11", "xamp.x15"])
+
+    def test_degeneration_with_a_branch_or_no_way_down_fails(self):
+        resistor = "X16 s VSS VSS sky130_fd_pr__res_high_po_0p35 l=20"
+        for below in (resistor + "\nX18 s VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1",
+                      "X16 s n1 VSS sky130_fd_pr__res_high_po_0p35 l=10\nX18 n1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1"
+                      "\nX19 n1 VBN OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=1",
+                      "X16 s n1 VSS sky130_fd_pr__res_high_po_0p35 l=20", ""):
+            with self.subTest(below=below), self.assertRaisesRegex(MeasureError, "no sink M10"):
+                characterise.roles(driver(self.degenerated.replace(resistor, below)), NETS)
+
+    def test_two_sinks_on_y_fail(self):
+        with self.assertRaisesRegex(MeasureError, "2 devices .* could each be M10"):
+            characterise.roles(driver((CASES / "model_driver_two_sinks.spice").read_text()), NETS)
+
+    def test_no_sink_on_y_fails(self):
+        cells = (CASES / "model_driver_small.spice").read_text()
+        for sink in ("X11 n3 VBN Y VSS", "X11 VDD VBN Y VSS", "X11 VSS Y VSS VSS"):
+            with self.subTest(sink=sink), self.assertRaisesRegex(MeasureError, "no sink M10"):
+                characterise.roles(driver(cells.replace("X11 VSS VBN Y VSS", sink)), NETS)
+
+
 class Printed(unittest.TestCase):
     def write(self, text):
         folder = tempfile.mkdtemp()
