@@ -62,15 +62,16 @@ def read_subckts(text):
 
 
 def flatten(subckts, instances, path=""):
-    """Kit devices of a list of instances, with their nets named at the top level.
+    """Kit devices and plain resistors of a list of instances, with their nets named at the top level.
 
-    Each device is (path, model, nets); a net local to a subcircuit gets the
-    instance path as its prefix, as ngspice names it.
+    Each device is (path, model, nets), and a plain resistor has the model r.
+    A net local to a subcircuit gets the instance path as its prefix, as
+    ngspice names it.
     """
     devices = []
     for name, nets, target, params in instances:
         if target not in subckts:
-            if target.startswith("sky130_fd_pr__"):
+            if target.startswith("sky130_fd_pr__") or target == "r":
                 devices.append((path + name, target, nets))
             continue
         ports, elements = subckts[target]
@@ -81,8 +82,65 @@ def flatten(subckts, instances, path=""):
         for element, element_nets, element_target, element_params in elements:
             named = [mapping.get(net, net if net in ("0", "gnd") else f"{path}{name}.{net}") for net in element_nets]
             local.append((element, named, element_target, element_params))
-        devices += flatten(subckts, [item for item in local if item[2] != "c" and item[2] != "r"], f"{path}{name}.")
+        devices += flatten(subckts, [item for item in local if item[2] != "c"], f"{path}{name}.")
     return devices
+
+
+def conductors(devices):
+    """MOSFET channels and resistors of a device list, each (path, gate, ends).
+
+    ends is the set of the two channel or resistor terminals, and a resistor
+    has no gate.
+    """
+    found = []
+    for path, model, terminals in devices:
+        if "fet" in model:
+            found.append((path, terminals[1], frozenset((terminals[0], terminals[2]))))
+        elif model == "r" or model.startswith("sky130_fd_pr__res"):
+            found.append((path, None, frozenset(terminals[:2])))
+    return [item for item in found if len(item[2]) == 2]
+
+
+def reaches_vss(elements, node, vss, above):
+    """Whether node is VSS or reaches it through a chain of elements with no branch on its nodes.
+
+    above holds the paths of the elements that end on node from above.
+    Parallel elements between the same two nodes count as one link.
+    """
+    for _ in range(len(elements) + 1):
+        if node == vss:
+            return True
+        below = [(path, ends) for path, _, ends in elements if node in ends and path not in above]
+        onward = {net for _, ends in below for net in ends - {node}}
+        if len(onward) != 1:
+            return False
+        above = {path for path, _ in below}
+        node = onward.pop()
+    return False
+
+
+def sink(devices, y, vss, m9):
+    """Paths of the buffer's sink M10, found by its place whatever its gate.
+
+    The sink is a MOSFET from Y, other than M9, whose lower terminal is VSS
+    or reaches VSS through degeneration: resistors or MOSFET channels in
+    series, with no other branch on their nodes. Fingers with the same gate
+    and the same lower node are one sink.
+    """
+    elements = conductors(devices)
+    groups = {}
+    for path, gate, ends in elements:
+        if gate is not None and y in ends and path not in m9:
+            (lower,) = ends - {y}
+            groups.setdefault((gate, lower), []).append(path)
+    found = {key: paths for key, paths in groups.items() if reaches_vss(elements, key[1], vss, set(paths))}
+    if not found:
+        raise MeasureError(f"no sink M10 from {y} down to {vss}")
+    if len(found) > 1:
+        described = "; ".join(f"{', '.join(paths)} (gate {gate}, lower terminal {lower})"
+                              for (gate, lower), paths in found.items())
+        raise MeasureError(f"{len(found)} devices from {y} down to {vss} could each be M10: {described}")
+    return next(iter(found.values()))
 
 
 def roles(devices, nets):
@@ -125,7 +183,7 @@ def roles(devices, nets):
     if len(y) != 1:
         raise MeasureError("M9 has no single source")
     y = y.pop()
-    found["m10"] = pick([d for d in gated(nets["vbn"]) if d[2] == {y, nets["vss"]}], "M10")
+    found["m10"] = sink(devices, y, nets["vss"], set(found["m9"]))
     mirror = set.union(*(sides for _, _, sides in pair_inn)) - {tail}
     if len(mirror) != 1:
         raise MeasureError("the INN device of the pair has no single drain")
@@ -243,6 +301,43 @@ PROBES = (
     ("vforceinn", (("cinn", "vforceinn", -1),)),
     ("vforced", (("cd", "vforced", -1),)),
 )
+
+
+# Node totals and Cc must read positive. The X to OUT coupling is a few fF,
+# near what the probe resolves, and can read slightly below zero.
+TOTALS = ("cx_total", "cout_total", "cy_total", "cinn", "cd", "cc")
+COUPLING_FLOOR = 0.01  # most negative cxo, as a share of cx_total, that counts as zero
+
+
+def node_capacitances(readings):
+    """Capacitances of the small-signal network from the probes' readings, and the readings clipped to zero.
+
+    A coupling that reads below zero is taken as zero, which means that the
+    probe cannot tell it from no coupling at all. One below the floor is a
+    broken reading and fails, as does a total that is not positive.
+    """
+    for name in TOTALS + ("cxo",):
+        value = readings.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{name} = {value!r} is not a number")
+    for name in TOTALS:
+        if readings[name] <= 0:
+            raise MeasureError(f"{name} = {readings[name]:.4g} F is not a positive capacitance")
+    clipped = {}
+    cxo = readings["cxo"]
+    if cxo < 0:
+        if cxo < -COUPLING_FLOOR * readings["cx_total"]:
+            raise MeasureError(f"cxo = {cxo:.4g} F is more negative than {COUPLING_FLOOR:.0%} of cx_total "
+                               f"({readings['cx_total']:.4g} F)")
+        clipped["cxo"] = cxo
+        cxo = 0.0
+    capacitances = {
+        "cxo": cxo,
+        "cx": readings["cx_total"] - cxo,
+        "cy": readings["cy_total"] - readings["cc"],
+        "cl": LOAD_F + readings["cout_total"] - readings["cc"] - cxo,
+    }
+    return capacitances, clipped
 
 
 def probe_lines(omega):
@@ -438,9 +533,11 @@ def main():
     probe_top = top_level(subckts, "opamp_probe")
     log = simulate(capacitance_deck(header, netlist, probe_top, probe_subckt(cells), point), "capacitance", folder)
     point.update(read_printed(log, ("r1", "r2") + tuple(name for _, readings in PROBES for name, _, _ in readings)))
-    point["cx"] = point["cx_total"] - point["cxo"]
-    point["cy"] = point["cy_total"] - point["cc"]
-    point["cl"] = LOAD_F + point["cout_total"] - point["cc"] - point["cxo"]
+    cxo_read = point["cxo"]
+    capacitances, clipped = node_capacitances(point)
+    point.update(capacitances)
+    for name, value in clipped.items():
+        print(f"note: {name} read {value:.4g} F and is taken as zero", file=sys.stderr)
 
     params = parameters(point)
     freqs, gains = model_response(params, (point["vout_low"], point["vout_high"]), folder)
@@ -471,6 +568,7 @@ def main():
         "cc_pf": point["cc"] * 1e12,
         "cx_pf": point["cx"] * 1e12,
         "cxo_pf": point["cxo"] * 1e12,
+        "cxo_read_pf": cxo_read * 1e12,
         "cd_pf": point["cd"] * 1e12,
         "cy_pf": point["cy"] * 1e12,
         "cinn_pf": point["cinn"] * 1e12,
