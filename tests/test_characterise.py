@@ -55,7 +55,7 @@ class Roles(unittest.TestCase):
 
     def test_probe_copy_has_x_and_d_as_ports(self):
         probe = characterise.probe_subckt(self.cells)
-        self.assertIn(".subckt opamp_probe VDD VSS INP INN OUT Y VBN VBP VCB PDB X D\n", probe)
+        self.assertIn(".subckt opamp_probe VDD VSS INP INN OUT Y VBN VBP VCB PDB VBS X D\n", probe)
         self.assertTrue(probe.rstrip().endswith(".ends opamp_probe"))
         with self.assertRaises(MeasureError):
             characterise.probe_subckt(self.cells.replace(".subckt opamp ", ".subckt amplifier "))
