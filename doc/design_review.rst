@@ -168,3 +168,136 @@ signoff/driver.toml and signoff/crossings.toml.
 One claim was not taken. The offset row was read as running its 30
 samples at all five corners, but a row with samples and no corner list
 runs at the typical corner alone, so the row stays as specified.
+
+Review of the drawn core, the model and the work beyond the specification
+--------------------------------------------------------------------------
+
+The drawn core, the model, the datasheet and the plan for the work
+beyond the specification were reviewed in the same way (cases 13 to
+22). Figures called extracted are from ``signoff run
+signoff/driver.toml``, which now holds the 19 corners, and figures
+called schematic are from the trial runs of doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The model bench's fit gave Q of 0.49 at ss_hot and 0.65 at its
+       most, with 68 to 74 deg of phase margin: the loop was
+       overcompensated at every corner, the least bandwidth (8.63 MHz at
+       ss_hot) was 0.63 of wo there, and "maximally flat" held nowhere.
+     - high
+     - Cc is set by the method at the corner of least bandwidth, on the
+       worst peaking over the 19 corners and three output levels: 23.3 um
+       square. Q is 0.69 at ss_hot and 0.77 at
+       ff_1v62_hot_high, the corner of least bandwidth, and 1.02 at
+       its most. Peaking is 0.32 dB at its worst, against the
+       0.8 dB that leaves 0.2 dB for the whole IP's wiring. The
+       bandwidth is 13.06 MHz at its least. The datasheet prints Q
+       at every corner and says "maximally flat" only where Q is near
+       0.707.
+     - model bench's q at every corner; bandwidth and peaking rows at
+       the 19 corners; attempts C1 to C3 in doc/failures.rst
+   * - 14
+     - With the method's Cc the noise stretch row rose to 357 uVrms at
+       ff_hot on the schematic, and the buffer sinks M10 and M13 gave
+       36 % of the output noise power, nearly all of it thermal.
+     - medium
+     - The sinks have a gate line of their own, VBS, from a diode (MB7)
+       at a tenth of their W/L, which puts them at gm/Id of 5 to 7
+       instead of 10. The branch is 2.5 uA, paid for by running the
+       common-gate bias at 12.5 uA, and the supply current at typical
+       stays at 170.4 uA. Y keeps 0.12 V or more over their VDS sat
+       with 1.4 V out. The row is 330.1 uVrms at its worst on the
+       extracted core.
+     - noise stretch row at the 19 corners; attempts S1 to S3 in
+       doc/failures.rst
+   * - 15
+     - With a smaller Cc the X to OUT coupling read near zero or slightly
+       negative (-3.1 fF), and the model bench stopped at every corner
+       on its sign gate.
+     - medium
+     - The X to OUT coupling alone may read below zero. Such a reading
+       is taken as zero, which means that the probe cannot tell it from
+       no coupling, and the bench prints a note and the raw reading
+       (cxo_read_pf). A reading below -1 % of the capacitance at X still
+       fails, and so does a node total or Cc that is not positive. In the
+       driver run six of the 19 corners read between -4.5 and 0 fF.
+     - model bench at every corner; tests of model/method.py and
+       model/characterise.py with a small negative coupling
+   * - 16
+     - The model's body was a series expansion of the one-step matrix
+       exponential and an RK4 stage, in which the second-order response,
+       its zero and the slew clip did not read as equations.
+     - low
+     - The model is now written as its equations: the output about VREF,
+       its slope, a demanded slope Q wo (gain u - y) clipped to the
+       rising and falling slew rates, and the zero as y - slope/z, with
+       one trapezoidal integrator at a fixed step. Its bandwidth is
+       unchanged to five digits, and the tone sweep takes 1.4 times as
+       long as before (vvp timed at tt and ss_hot).
+     - the model's own Icarus bench (``make model``) and the model
+       bench at every corner
+   * - 17
+     - feedback_network is about 40 % empty, because the six resistor
+       units stand in one column beside Cc, and the whole IP's area
+       follows from how the top level packs its cells.
+     - low
+     - Not built yet. The packed top level and its area come with the
+       whole IP's layout (packed_top in signoff/pending).
+     - area figure of the top cell, when it is built
+   * - 18
+     - Once signoff/ip.limits.toml was locked, the lock check of every
+       configuration failed until the project held a copy.
+     - high
+     - The project holds a copy of the whole locked tree. A copy with no
+       configuration of its own passes the lock check.
+     - lock check of every configuration in CI
+   * - 19
+     - M10 and M13 shared VBN and its channel length with MB0, M5 and
+       M7, so a smaller W/L lowered I10, not gm/Id, and I10 under
+       17.5 uA starves the mirror. The model bench found M10 by its gate
+       on VBN, so a sink on another gate line would have stopped it.
+     - high
+     - The sinks' own line keeps I10 at 25.1 uA at typical (above
+       I8 - I2), and PD pulls VBS to VSS like the other lines. The model
+       bench finds the sink by its place: on Y, other than M9, down to
+       VSS directly or through a degeneration element.
+     - model bench at every corner; tests of the device finder with a
+       sink on its own line and a degenerated sink; settling and gain
+       rows at the hot corners
+   * - 20
+     - Q of 0.707 at ss_hot with a spread of 1.33 would put ff_cold near
+       0.94, about 0.9 dB of peaking, and the ac bench takes the worst
+       of three output levels while the model's Q is fitted at 0.9 V.
+       Five corners alone would miss the worst peaking and supply
+       rejection, which sit at ff with 1.62 V.
+     - medium
+     - Cc was chosen on the worst peaking of the ac bench over 19
+       corners and three levels, then Q was confirmed at the slow
+       corner (attempts C1 to C3). The whole IP's configuration will
+       hold the 14 crossings as well.
+     - peaking row at 19 corners and three levels
+   * - 21
+     - On a 2-core machine the crossings configuration repeated the five
+       corners and both faults, and the power-down bench's two 30 us
+       transients at a 0.5 ns step took most of the CPU time.
+     - medium
+     - The crossings are in signoff/driver.toml, so each corner and each
+       fault runs once, and the power-down bench steps at 0.5 ns only
+       around the release of PD.
+     - CI time on a clean clone under ``taskset -c 0,1``
+   * - 22
+     - In a low-power mode with every mirrored current halved, R1 and R2
+       still take 12.5 uA at 0.4 V out, so Q rises by 6 to 17 % and the
+       falling slew drops.
+     - medium
+     - Not built yet (low_power_mode in signoff/pending). The plan cuts
+       M7 only to about 36 uA in that mode.
+     - the low-power configuration's rows, when it is built

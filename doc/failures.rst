@@ -618,7 +618,8 @@ With S3 the same noise totals give M10 and M13 24 % of 328.3 uVrms at
 ff_hot, so their noise power fell to 0.56 of what it was. S3 meets every
 row on the schematic at the 19 corners (the same configuration with
 every bench), and the noise row at 330.1 uVrms at
-its worst (ss_1v98_hot_high) on the extracted core. The sinks run at
+its worst (ss_1v98_hot_high) on the extracted core (``signoff run
+signoff/driver.toml``). The sinks run at
 gm/Id of 4.8 to 6.8 over the corners, and their VDS sat of 0.23 to
 0.35 V leaves Y 0.12 V or more with 1.4 V out (least at ss_cold, 0.17 V
 at ss_hot and 0.18 V at ff_1v62_hot_low, from the operating point with
@@ -628,3 +629,26 @@ ff_1v62_hot_low. On the settle bench's rising steps M9 keeps 2.8 uA or
 more at the 19 corners (2.81 uA at ff_1v62_cold_high, from a copy of the
 settle deck that also saves the drain current of M9, run with
 ``--schematic``).
+
+Negative coupling from X to OUT
+-------------------------------
+
+With Cc at 23.3 um square the model bench stopped at every corner with
+"cxo = -3.06e-15 is not a positive number". The coupling from X to OUT
+is Cgd6 and the wiring, a few fF, and the probe at 10 MHz reads it as a
+small difference of large currents, so a sound change of Cc moved the
+reading through zero. The characterisation now takes a coupling that
+reads below zero as zero and prints the raw reading, and it fails only
+on a reading below -1 % of the capacitance at X, or on a node total or
+Cc that is not positive. In the driver run six corners read between
+-4.5 and 0 fF.
+
+Buffer sink found by its gate
+-----------------------------
+
+The model bench found M10 as the device gated by VBN between Y and VSS.
+With the sinks on their own line VBS it would have stopped at every
+corner. It now finds the sink by its place: a MOSFET from Y other than
+M9, down to VSS directly or through resistors or channels in series.
+The tests hold a sink on its own line, a degenerated one, and cases that
+must fail (no sink, two candidates, a branch on the degeneration node).
