@@ -137,7 +137,7 @@ with the runs that gave their figures, are in doc/failures.rst.
 | Cell | Area | Picture |
 |---|---|---|
 | opamp | 5426 um2 | doc/opamp_layout.png |
-| feedback_network | 5650 um2 | doc/feedback_network_layout.png |
+| feedback_network | 5366 um2 | doc/feedback_network_layout.png |
 
 ![opamp](doc/opamp_layout.png)
 
@@ -154,7 +154,7 @@ common-centroid row of res_high_po_2p85 units (R2 R1 R2 R2 R1 R2) with a
 dummy at each end, and Cc beside it. `signoff run signoff/core.toml`
 checks both cells with the kit's KLayout deck and Magic's full rules,
 compares them with netgen, extracts capacitance, holds the bandwidth row
-at the five corners on the extracted core (least 8.63 MHz at ss_hot), and
+at the five corners on the extracted core (least 13.10 MHz at ss_hot), and
 plants the fault r2_in_r1 (one R2 unit strapped into R1), which LVS must
 catch. The areas are the figures of that run. The pictures are made by
 scripts/layout_png.py after `make layout`.
@@ -207,7 +207,9 @@ python3, and Icarus Verilog (iverilog and vvp) for the model. signoff
 runs every bench at every corner of its configuration and judges each
 figure. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending,
-which `make test` prints. All three configurations ended in SIGNOFF
+which `make test` prints. It also lists the parts of the whole IP that are
+not built yet (its layout, LEF and symbol) and the low-power mode. Both
+configurations ended in SIGNOFF
 PASS in the runs of the table above. `make datasheet` also needs
 matplotlib, which it installs into a venv under build/ when python3
 lacks it (the Debian package python3-matplotlib serves only the system
