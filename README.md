@@ -184,10 +184,10 @@ current with PD high from a transient and times the wake-up at every
 corner. Its time step is 0.5 ns only from just before PD falls until
 5 us after. The mismatch results are in doc/mismatch.rst.
 
-CI must finish within 30 minutes on a 2-core machine. On two cores of
-this machine the driver run took 11 min 19 s (about 21 CPU-minutes,
-three quarters of it in the function, power-down and settle benches)
-and the core run 8 s.
+CI must finish within 30 minutes on a 2-core machine. `.ci/run` on a
+clean clone, pinned to two cores with `taskset -c 0,1`, took 11 min 42 s
+(commit 035ffe3). The driver run is about 21 CPU-minutes, three quarters
+of it in the function, power-down and settle benches.
 
 The model bench is a command, model/characterise.py. At each corner it
 simulates the same netlists as the other benches, reads the operating
