@@ -22,9 +22,9 @@ xmb7 VBS VBS VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=5 nf=1 ad=0.3335 as=0.3335
 xmds VBS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-GATE BIAS
-* MB4 is two fingers of M9's width at 3.6 times its current density.
+* MB4 is two 1.7 um fingers at 3.5 times the current density of M9.
 * MB5 works in triode under it, so Y sits above the VDS sat of M10
-* (0.51 V against 0.22 V at ff, 1.62 V and 105 C with VOUT at 1.4 V).
+* (0.51 V against 0.33 V at ff, 1.62 V and 105 C with VOUT at 1.4 V).
 xmb3 VCBG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=3 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48 $ 12.5 uA
 xmb4 VCBG VCBG YB VSS sky130_fd_pr__nfet_01v8 w=3.4 l=1.2 nf=2 ad=0.493 as=0.986 pd=3.98 ps=7.96
 xmb5 YB VCBG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=5 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98

@@ -13,11 +13,11 @@
 * its VSD sat is 0.17 V and its gds 0.95 uS with 0.41 V across it at
 * ff, 1.62 V and 105 C. 288 um2 keeps the VBP line fast for start-up.
 xm8 X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=3 nf=8 ad=13.92 as=15.66 pd=98.32 ps=110.6
-* gm9/(Cc + Cy) is 0.31 to 0.50 of wT6 at the five corners (pole_ratio
+* gm9/(Cc + Cy) is 0.40 to 0.59 of wT6 at the 19 corners (pole_ratio
 * of the model bench), short of the method's condition (24), which would
 * take about 2.5 times the current. The pole it leaves is part of the
 * phase margin that sets Q. A 1 um channel falls in a model bin with a
-* negative Dsub, so 1.2 um. 24 um gives gm9 of 403 uS at typical. Its current density is under a third of MB4's, so
+* negative Dsub, so 1.2 um. 24 um gives gm9 of 400 uS at typical. Its current density is under a third of MB4's, so
 * Y sits higher than VCB - VGS(MB4).
 xm9 X VCB Y VSS sky130_fd_pr__nfet_01v8 w=24 l=1.2 nf=12 ad=3.48 as=3.48 pd=27.48 ps=27.48
 * The sinks have a gate line of their own (VBS) at gm/Id of 5 to 7 against

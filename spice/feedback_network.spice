@@ -14,9 +14,9 @@ xr2c N3 N4 VSS sky130_fd_pr__res_high_po_2p85 l=87
 xr2d N4 VOUT VSS sky130_fd_pr__res_high_po_2p85 l=87
 
 * COMPENSATION
-* Sized by the closed-loop method at the corner of least bandwidth: Q of
-* the model bench's fit is 0.66 at ss_hot and 0.74 at ff_1v62_hot_high,
-* and 0.98 at its most (ff_1v62_cold_low, 0.25 dB of peaking on the
-* schematic). 23.3 um square is near 1.09 pF.
+* Sized by the closed-loop method at the corner of least bandwidth. On
+* the extracted core Q of the model bench's fit is 0.69 at ss_hot and
+* 0.77 at ff_1v62_hot_high, and 1.02 at its most (ff_1v62_cold_low, with
+* 0.32 dB of peaking). 23.3 um square is near 1.09 pF.
 xcc VOUT Y sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 .ends feedback_network
