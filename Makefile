@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 4
 
-.PHONY: sim test unit layout lef model signoff pending table plots datasheet mismatch clean
+.PHONY: sim test unit layout lef model signoff pending table plots datasheet mismatch switch_op clean
 
 sim: layout
 	signoff sim signoff/driver.toml function --corner tt
@@ -82,6 +82,11 @@ datasheet: plots
 mismatch: layout
 	signoff sim signoff/driver.toml gain --corner ff_hot,ff_1v62_hot_low --samples 100 -j $(JOBS) --out build/mismatch/gain
 	signoff sim signoff/driver.toml offset --corner tt --samples 300 -j $(JOBS) --out build/mismatch/offset
+
+# gds of the VBN switch against gm of the reference diode, at the 1.62 V cold corners
+switch_op:
+	signoff sim bench/diagnostics.toml switch_op --schematic -j $(JOBS) --out build/switch_op \
+		--corner ss_cold,ss_1v62_cold_low,ff_1v62_cold_low,ff_1v62_cold_high
 
 clean:
 	rm -rf build

@@ -55,8 +55,14 @@ def read_subckts(text):
             fields = [word for word in words[1:] if "=" not in word]
             params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
             if keyword[0] == "x":
+                if len(fields) < 2:
+                    raise MeasureError(f"{keyword}: an instance needs its nets and a subcircuit, in '{line}'")
                 current[1].append((keyword, [net.lower() for net in fields[:-1]], fields[-1].lower(), params))
             else:
+                # r= and c= forms name their value as a parameter, which the
+                # capacitance and resistor readers do not take
+                if len(fields) < 3:
+                    raise MeasureError(f"{keyword}: two nets and a plain value are needed, in '{line}'")
                 current[1].append((keyword, [net.lower() for net in fields[:2]], keyword[0], {"value": fields[2]}))
     return subckts
 

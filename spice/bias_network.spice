@@ -5,7 +5,17 @@
 xmb0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA, one bias unit
 
 * NMOS BIAS LINE
-xmsn IBIAS PDB VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reaches the diode only through xmsn, the one switch in series with a
+* bias line, so it is low Vt and wide. A standard 1/0.15 switch sat below
+* threshold at 1.62 V and -40 C (5.7 uS against MB0's gm of 113 uS), and
+* the charge that M7 puts on VBN after an overload stayed there for about
+* 2 us. Operating point with VOUT at 0.9 V (make switch_op, schematic):
+*   corner              gds of xmsn   gm of MB0
+*   ss_cold             445 uS        113 uS
+*   ss_1v62_cold_low    445 uS        113 uS
+*   ff_1v62_cold_low    914 uS        114 uS
+*   ff_1v62_cold_high   914 uS        114 uS
+xmsn IBIAS PDB VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS BIAS LINE
@@ -15,8 +25,9 @@ xmup VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * BUFFER SINK LINE
 * The buffer sinks run near gm/Id of 5 for less drain current noise than
-* the VBN line's gm/Id of 10 would give. MB7 is a tenth of their W/L at a
-* tenth of their current.
+* the VBN line's gm/Id of 10 would give. MB7 has 0.115 of their W/L at a
+* tenth of their current, which puts I10 at 25.1 uA at typical (the model
+* bench's i10_ua in signoff run signoff/driver.toml).
 xmb6 VBS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA, a quarter of MB2
 xmb7 VBS VBS VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=5 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 xmds VBS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,8 +1,9 @@
 .subckt input_stage VDD VSS INP INN X D VBN
 
 * PAIR
-* M1 and M2 set GBW = gm1/Cc near 27 MHz at typical, in weak inversion
-* (gm/Id near 20). The buffer sources' noise, referred to the input,
+* M1 and M2 set GBW = gm1/Cc, 34.0 MHz at typical (the model bench's
+* gbw_mhz in signoff run signoff/driver.toml), in weak inversion (gm/Id
+* near 20). The buffer sources' noise, referred to the input,
 * goes as gm of the source over gm1 squared, so the pair runs at 25 uA
 * with Cc scaled to match, rather than 20 uA. A longer channel would
 * raise A0, but the pair's gate capacitance at the inverting input puts a

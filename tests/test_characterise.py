@@ -61,6 +61,22 @@ class Roles(unittest.TestCase):
             characterise.probe_subckt(self.cells.replace(".subckt opamp ", ".subckt amplifier "))
 
 
+class Netlist(unittest.TestCase):
+    def test_plain_values_are_read(self):
+        subckts = characterise.read_subckts(".subckt net A B\nR1 A B 20k\nC1 A B 2p\n.ends net\n")
+        self.assertEqual(subckts["net"][1], [("r1", ["a", "b"], "r", {"value": "20k"}),
+                                             ("c1", ["a", "b"], "c", {"value": "2p"})])
+
+    def test_value_given_as_a_parameter_fails(self):
+        for line in ("R1 A B r=20k", "C1 A B c=2p", "R1 A"):
+            with self.subTest(line=line), self.assertRaisesRegex(MeasureError, "plain value"):
+                characterise.read_subckts(f".subckt net A B\n{line}\n.ends net\n")
+
+    def test_instance_without_nets_fails(self):
+        with self.assertRaisesRegex(MeasureError, "instance"):
+            characterise.read_subckts(".subckt net A B\nX1 w=1\n.ends net\n")
+
+
 class Sink(unittest.TestCase):
     def setUp(self):
         self.degenerated = (CASES / "model_driver_degenerated.spice").read_text()
