@@ -667,3 +667,24 @@ two overlapped between the tracks. The cells now start to the right of
 the VDD column, the tracks are ordered so that every riser's track lies
 below the track of a drop in its column, and the script stops with the
 two nets named when an order breaks that rule.
+
+VBN held through a switch below threshold
+-----------------------------------------
+
+After an overload to the low rail at ss_cold the extracted core took
+1.11 us to return within 0.5 mV of 0.9 V, and the whole bias network
+moved with it (VBN up 44 mV, VBP down 35 mV, VCB and VBS up 72 and
+62 mV, about 2 us to return). VBN reached the diode MB0 only through the
+power-down switch xmsn, a standard nfet_01v8 of 1/0.15 um with its gate
+at VDD and both ends near 0.78 V. At 1.62 V and -40 C its threshold with
+the body effect is 0.966 V against 0.84 V of gate drive, so its gds was
+5.7 uS against MB0's gm of 113 uS, and the charge that M7 puts on VBN as
+it leaves triode stayed there. xmsn is now an nfet_01v8_lvt of
+4/0.35 um, which gives 445 uS at ss_cold and 914 uS at the fast 1.62 V
+cold corners (make switch_op). No capacitor was added. It is the only
+switch in series with a bias line; the others pull a line to a rail in
+power-down and are off otherwise.
+
+The low-clip recovery at ss_cold fell to 193 ns on the extracted core,
+and the wake-up from power-down to 1751 ns there (signoff sim
+signoff/driver.toml powerdown --corner ss_cold).
