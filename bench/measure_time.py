@@ -350,6 +350,114 @@ def powerdown(folder):
     return figures
 
 
+# OVERLOAD RECOVERY
+
+OVERLOAD_EDGES = 4  # into a clip, back, into the other clip, back
+OVERLOAD_HOLD = 5e-6  # least length of every clipped and returned hold
+MID_SCALE = 0.9  # V, input and output between the clips
+MID_SCALE_TOLERANCE = 0.05  # V
+RAIL_TOLERANCE = 0.05  # V, input pin against the rail that it is driven to
+CLIP_MARGIN = 0.2  # V, clipped output against its rail
+REFERENCE_LEAD = 1e-6  # the reference must agree with the window this much earlier
+REFERENCE_AGREEMENT = 0.05e-3  # V
+CLIPS = ("high", "low")  # output at VDD (input at VSS), output at VSS
+
+
+def overload_recoveries(table, path):
+    """The return from each clip, by the output's rail, with its edge, reference and clipped level."""
+    time = column(table, "time", path)
+    vin = column(table, "v(vin_pin)", path)
+    vdd = column(table, "v(vdd_pin)", path)
+    vout = column(table, "v(vout)", path)
+    check_time(time, path)
+
+    edges = input_edges(time, vin)
+    if len(edges) != OVERLOAD_EDGES:
+        raise MeasureError(f"{path}: {len(edges)} input edges, expected {OVERLOAD_EDGES}")
+    if abs(edges[0][1] - MID_SCALE) > MID_SCALE_TOLERANCE:
+        raise MeasureError(f"{path}: input starts at {edges[0][1]:.4g} V, not at mid-scale")
+
+    # Each hold lasts until the next edge, the last one until the end of the
+    # data. Its windows end a guard time before that edge.
+    starts = [edge for edge, _, _ in edges]
+    stops = starts[1:] + [time[-1]]
+    ends = [edge - SETTLE_GUARD for edge in starts[1:]] + [time[-1]]
+    for start, stop in zip(starts, stops):
+        if stop - start < OVERLOAD_HOLD:
+            raise MeasureError(
+                f"{path}: hold from {start:.6g} to {stop:.6g} s is shorter than {OVERLOAD_HOLD * 1e6:.0f} us"
+            )
+
+    recoveries = {}
+    for number in range(0, OVERLOAD_EDGES, 2):
+        clip_edge = starts[number]
+        return_edge = starts[number + 1]
+
+        # Clipped hold
+        clip_end = ends[number]
+        window = (clip_end - SETTLE_STRETCH, clip_end)
+        input_level = average(time, vin, *window)
+        supply = average(time, vdd, *window)
+        if abs(input_level) <= RAIL_TOLERANCE:
+            clip, rail = "high", supply
+        elif abs(input_level - supply) <= RAIL_TOLERANCE:
+            clip, rail = "low", 0.0
+        else:
+            raise MeasureError(
+                f"{path}: input at {input_level:.4g} V after the edge at {clip_edge:.6g} s, "
+                f"neither VSS nor VDD ({supply:.4g} V)"
+            )
+        if clip in recoveries:
+            raise MeasureError(f"{path}: the output clips {clip} twice and never at the other rail")
+        level = average(time, vout, *window)
+        if abs(level - rail) > CLIP_MARGIN:
+            raise MeasureError(
+                f"{path}: output at {level:.4g} V with the input at {input_level:.4g} V, "
+                f"not clipped at {rail:.4g} V"
+            )
+
+        # Returned hold
+        end = ends[number + 1]
+        returned = average(time, vin, end - SETTLE_STRETCH, end)
+        if abs(returned - MID_SCALE) > MID_SCALE_TOLERANCE:
+            raise MeasureError(
+                f"{path}: input at {returned:.4g} V after the edge at {return_edge:.6g} s, not at mid-scale"
+            )
+        reference = average(time, vout, end - SETTLE_STRETCH, end)
+        earlier = average(time, vout, end - REFERENCE_LEAD - SETTLE_STRETCH, end - REFERENCE_LEAD)
+        if abs(reference - MID_SCALE) > MID_SCALE_TOLERANCE:
+            raise MeasureError(f"{path}: output returns to {reference:.4g} V after the {clip} clip, not to mid-scale")
+        if abs(reference - earlier) > REFERENCE_AGREEMENT:
+            raise MeasureError(
+                f"{path}: output still moves {(reference - earlier) * 1e3:.3g} mV in the last "
+                f"{REFERENCE_LEAD * 1e6:.0f} us after the {clip} clip, so its reference is not settled"
+            )
+
+        recoveries[clip] = {
+            "edge": return_edge,
+            "end": end,
+            "clipped": level,
+            "reference": reference,
+            "drift": reference - earlier,
+            "recovery": settling_time(time, vout, return_edge, end, reference),
+        }
+    return recoveries
+
+
+def overload(folder):
+    table, path = load(folder, "overload")
+    recoveries = overload_recoveries(table, path)
+    worst = max(CLIPS, key=lambda clip: recoveries[clip]["recovery"])
+    figures = {"recovery_ns": recoveries[worst]["recovery"] * 1e9}
+    for clip in CLIPS:
+        figures[f"recovery_{clip}_clip_ns"] = recoveries[clip]["recovery"] * 1e9
+    for clip in CLIPS:
+        figures[f"vout_clip_{clip}_v"] = recoveries[clip]["clipped"]
+    for clip in CLIPS:
+        figures[f"reference_drift_{clip}_clip_mv"] = recoveries[clip]["drift"] * 1e3
+    return figures
+
+
 MEASURES = {
     "gain": gain,
     "offset": offset,
@@ -357,6 +465,7 @@ MEASURES = {
     "settle": settle,
     "function": function,
     "powerdown": powerdown,
+    "overload": overload,
 }
 
 if __name__ == "__main__":

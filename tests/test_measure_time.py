@@ -1,3 +1,4 @@
+import bisect
 import math
 import shutil
 import subprocess
@@ -501,6 +502,173 @@ class PowerdownTest(Folder):
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
         self.assertIn("powerdown_0v4.txt:4:", result.stderr)
+
+
+# OVERLOAD RECOVERY
+
+OVERLOAD_STARTS = [1e-6, 7e-6, 13e-6, 19e-6]  # into a clip, back, into the other clip, back
+OVERLOAD_STOP = 25e-6
+CLIPPED = {"high": 1.795, "low": 0.035}  # V, output at each rail
+DRIVES = {"high": 2.25e-3, "low": 1.7985}  # V, input pin that clips the output there
+REFERENCE = 0.9008
+
+
+def overload_grid(starts, stop, coarse=500e-9, fine=0.5e-9):
+    """Fine steps where the deck keeps them, coarse ones elsewhere, and a point at each corner of the input."""
+    ends = [starts[2], stop]
+    spans = [(start - 100e-9, start + 2.1e-6) for start in starts[1::2]]
+    spans += [(end - 1.3e-6, end) for end in ends]
+    time = set(grid(0, stop, coarse))
+    for begin, end in spans:
+        time.update(grid(begin, min(end, stop), fine))
+    time.update(start + offset for start in starts for offset in (0, 1e-9))
+    # Rounded, so that two points of different grids at one time are one row.
+    return sorted({round(now, 13) for now in time if now <= stop})
+
+
+def overload_waveforms(taus, order=("high", "low"), clipped=CLIPPED, drives=DRIVES, reference=REFERENCE,
+                       starts=OVERLOAD_STARTS, stop=OVERLOAD_STOP, tails=None):
+    """Input to one rail and back, then to the other, and an output that returns by a first-order tail."""
+    tails = tails or {}
+    time = overload_grid(starts, stop)
+    levels = [0.9, drives[order[0]], 0.9, drives[order[1]], 0.9]
+    middles = [start + 0.5e-9 for start in starts]
+    columns = {"time": time, "v(vin_pin)": [], "v(vdd_pin)": [], "v(vout)": []}
+    for now in time:
+        level = levels[0]
+        for number, start in enumerate(starts):
+            level = ramp(now, start, 1e-9, level, levels[number + 1])
+
+        value = reference
+        for number, middle in enumerate(middles):
+            if now <= middle:
+                break
+            since = now - middle
+            clip = order[number // 2]
+            if number % 2 == 0:
+                value = clipped[clip] + (reference - clipped[clip]) * math.exp(-since / 10e-9)
+            else:
+                value = reference + (clipped[clip] - reference) * math.exp(-since / taus[clip])
+                if clip in tails:
+                    value += tails[clip](since)
+        columns["v(vin_pin)"].append(level)
+        columns["v(vdd_pin)"].append(1.7995)
+        columns["v(vout)"].append(value)
+    return columns
+
+
+def first_order_recovery(clip, tau):
+    return tau * math.log(abs(CLIPPED[clip] - REFERENCE) / BAND) * 1e9
+
+
+class OverloadTest(Folder):
+    def run_overload(self, columns):
+        write_table(self.folder, "overload", columns)
+        return measure_time.overload(self.folder)
+
+    def assert_fails(self, columns, words):
+        with self.assertRaises(MeasureError) as caught:
+            self.run_overload(columns)
+        self.assertIn(words, str(caught.exception))
+
+    def test_known_tails(self):
+        figures = self.run_overload(overload_waveforms({"high": 100e-9, "low": 150e-9}))
+        self.assertAlmostEqual(figures["recovery_high_clip_ns"], first_order_recovery("high", 100e-9), delta=0.1)
+        self.assertAlmostEqual(figures["recovery_low_clip_ns"], first_order_recovery("low", 150e-9), delta=0.1)
+        self.assertAlmostEqual(figures["recovery_ns"], first_order_recovery("low", 150e-9), delta=0.1)
+        self.assertAlmostEqual(figures["vout_clip_high_v"], 1.795, delta=1e-6)
+        self.assertAlmostEqual(figures["vout_clip_low_v"], 0.035, delta=1e-6)
+        self.assertAlmostEqual(figures["reference_drift_high_clip_mv"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(figures["reference_drift_low_clip_mv"], 0.0, delta=1e-6)
+
+    def test_worst_in_either_order(self):
+        for order in (("high", "low"), ("low", "high")):
+            for slow, fast in (("high", "low"), ("low", "high")):
+                with self.subTest(order=order, slow=slow):
+                    figures = self.run_overload(overload_waveforms({slow: 160e-9, fast: 60e-9}, order=order))
+                    slower = first_order_recovery(slow, 160e-9)
+                    self.assertAlmostEqual(figures[f"recovery_{slow}_clip_ns"], slower, delta=0.1)
+                    self.assertAlmostEqual(figures[f"recovery_{fast}_clip_ns"], first_order_recovery(fast, 60e-9), delta=0.1)
+                    self.assertAlmostEqual(figures["recovery_ns"], slower, delta=0.1)
+                    self.assertAlmostEqual(figures["vout_clip_high_v"], 1.795, delta=1e-6)
+                    self.assertAlmostEqual(figures["vout_clip_low_v"], 0.035, delta=1e-6)
+
+    def test_slow_tail_timed_to_its_end(self):
+        # 3 mV left at 200 ns, then a 510 ns time constant: 200 + 510 ln 6 ns.
+        def tail(since):
+            if since < 200e-9:
+                return 3e-3
+            return 3e-3 * math.exp(-(since - 200e-9) / 510e-9)
+
+        figures = self.run_overload(overload_waveforms({"high": 20e-9, "low": 10e-9}, tails={"low": tail}))
+        self.assertAlmostEqual(figures["recovery_low_clip_ns"], 200 + 510 * math.log(6), delta=0.1)
+        self.assertAlmostEqual(figures["recovery_ns"], 200 + 510 * math.log(6), delta=0.1)
+        self.assertLess(abs(figures["reference_drift_low_clip_mv"]), 1e-3)
+
+    def test_unsettled_reference_fails(self):
+        # A 5 mV tail of 1.5 us enters the band after 3.5 us, but still moves
+        # 0.09 mV between the two windows at the end of the 6 us hold.
+        def tail(since):
+            return 5e-3 * math.exp(-since / 1.5e-6)
+
+        for clip in ("high", "low"):
+            with self.subTest(clip=clip):
+                columns = overload_waveforms({"high": 50e-9, "low": 50e-9}, tails={clip: tail})
+                self.assert_fails(columns, f"after the {clip} clip, so its reference is not settled")
+
+    def test_input_short_of_rail_fails(self):
+        for clip, drive in (("high", 0.3), ("low", 1.5)):
+            with self.subTest(clip=clip):
+                columns = overload_waveforms({"high": 50e-9, "low": 50e-9}, drives={**DRIVES, clip: drive})
+                self.assert_fails(columns, "neither VSS nor VDD")
+
+    def test_output_not_clipped_fails(self):
+        for clip, level in (("high", 1.4), ("low", 0.4)):
+            with self.subTest(clip=clip):
+                columns = overload_waveforms({"high": 50e-9, "low": 50e-9}, clipped={**CLIPPED, clip: level})
+                self.assert_fails(columns, "not clipped")
+
+    def test_output_not_returned_fails(self):
+        self.assert_fails(overload_waveforms({"high": 50e-9, "low": 50e-9}, reference=1.0), "not to mid-scale")
+
+    def test_same_rail_twice_fails(self):
+        self.assert_fails(overload_waveforms({"low": 50e-9}, order=("low", "low")), "clips low twice")
+
+    def test_missing_edge_fails(self):
+        columns = overload_waveforms({"high": 50e-9, "low": 50e-9})
+        stop = bisect.bisect_left(columns["time"], 18e-6)
+        columns = {name: values[:stop] for name, values in columns.items()}
+        self.assert_fails(columns, "3 input edges, expected 4")
+
+    def test_short_hold_fails(self):
+        # One clipped hold and one returned hold of 4.5 us.
+        for starts in ([1e-6, 5.5e-6, 11.5e-6, 17.5e-6], [1e-6, 7e-6, 11.5e-6, 17.5e-6]):
+            with self.subTest(starts=starts):
+                columns = overload_waveforms({"high": 50e-9, "low": 50e-9}, starts=starts, stop=23.5e-6)
+                self.assert_fails(columns, "is shorter than 5 us")
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(MeasureError):
+            measure_time.overload(self.folder)
+
+    def test_missing_column_fails(self):
+        columns = overload_waveforms({"high": 50e-9, "low": 50e-9})
+        del columns["v(vdd_pin)"]
+        self.assert_fails(columns, "no column v(vdd_pin)")
+
+    def test_garbled_table_exits_nonzero(self):
+        shutil.copy(ROOT / "tests" / "cases" / "overload_garbled.txt", Path(self.folder) / "overload.txt")
+        with self.assertRaises(MeasureError):
+            measure_time.overload(self.folder)
+        result = subprocess.run(
+            [sys.executable, str(ROOT / "bench" / "measure_time.py"), "overload", self.folder],
+            capture_output=True,
+            text=True,
+            cwd=ROOT,
+        )
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("overload.txt:4:", result.stderr)
 
 
 # COMMAND LINE
