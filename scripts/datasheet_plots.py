@@ -12,11 +12,13 @@ import measure_time  # noqa: E402
 from waveform import MeasureError, column, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-BENCHES = ("ac", "loop", "settle", "function")
+BENCHES = ("ac", "loop", "settle", "function", "overload")
 LEVEL = "0v9"  # output level of the ac and loop curves
 FUNCTION_CORNER = "tt"
 STEP_WINDOW = (0.25e-6, 1.0e-6)  # shown before and after the worst edge
-PLOTS = ("closed_loop", "loop_gain", "step", "function")
+OVERLOAD_WINDOW = (0.2e-6, 2.0e-6)  # shown before and after the slower return
+OVERLOAD_ZOOM = 5.0  # mV each side of the reference in the lower panel
+PLOTS = ("closed_loop", "loop_gain", "step", "function", "overload")
 
 
 # FOLDERS
@@ -64,11 +66,11 @@ def loop_curve(folder):
 
 # STEP
 
-def worst_corner(settling):
-    """Corner with the longest settling time, the first in order on a tie."""
-    if not settling:
-        raise MeasureError("no settling times to compare")
-    return max(settling, key=settling.get)
+def worst_corner(times):
+    """Corner with the longest settling or recovery time, the first in order on a tie."""
+    if not times:
+        raise MeasureError("no times to compare")
+    return max(times, key=times.get)
 
 
 def step_curve(folder, figures):
@@ -108,6 +110,35 @@ def function_curve(folder):
     }
 
 
+# OVERLOAD RECOVERY
+
+RAIL_NAMES = {"high": "VDD", "low": "VSS"}  # rail of the clipped output
+
+
+def overload_curve(folder):
+    """The slower of the two returns to mid-scale in an overload table."""
+    path = os.path.join(folder, "overload.txt")
+    table = read_table(path)
+    recoveries = measure_time.overload_recoveries(table, path)
+    clip = max(measure_time.CLIPS, key=lambda name: recoveries[name]["recovery"])
+    recovery = recoveries[clip]
+    time = column(table, "time", path)
+    vout = column(table, "v(vout)", path)
+
+    edge = recovery["edge"]
+    before, after = OVERLOAD_WINDOW
+    shown = [index for index, now in enumerate(time) if edge - before <= now <= edge + after]
+    return {
+        "clip": clip,
+        "time": [time[index] for index in shown],
+        "vout": [vout[index] for index in shown],
+        "error_mv": [(vout[index] - recovery["reference"]) * 1e3 for index in shown],
+        "edge_s": edge,
+        "reference_v": recovery["reference"],
+        "recovery_ns": recovery["recovery"] * 1e9,
+    }
+
+
 # ALL DATA
 
 def collect(spec):
@@ -123,11 +154,18 @@ def collect(spec):
     step = step_curve(corner_folder(spec, "settle", step_corner), settle[step_corner])
 
     function = function_curve(corner_folder(spec, "function", FUNCTION_CORNER))
+
+    recovery = {
+        corner: measure_time.overload(corner_folder(spec, "overload", corner))["recovery_ns"] for corner in CORNERS
+    }
+    overload_corner = worst_corner(recovery)
+    overload = overload_curve(corner_folder(spec, "overload", overload_corner))
     return {
         "closed_loop": closed_loop,
         "loop_gain": loop,
         "step": {"corner": step_corner, "settling": settling, **step},
         "function": {"corner": FUNCTION_CORNER, **function},
+        "overload": {"corner": overload_corner, "recovery": recovery, **overload},
     }
 
 
@@ -215,11 +253,33 @@ def draw_function(pyplot, data, run):
     return fig
 
 
+def draw_overload(pyplot, data, run):
+    fig, (out, error) = figure(pyplot, run, rows=2)
+    time = [(now - data["edge_s"]) * 1e9 for now in data["time"]]
+    out.plot(time, data["vout"], color="tab:blue", linewidth=1)
+    error.plot(time, data["error_mv"], color="tab:blue", linewidth=1)
+    for band in (-measure_time.SETTLE_BAND * 1e3, measure_time.SETTLE_BAND * 1e3):
+        error.axhline(band, color="0.3", linestyle="--", linewidth=0.8)
+    error.axvline(data["recovery_ns"], color="tab:red", linestyle=":", linewidth=1)
+    error.annotate(f"within 0.5 mV after {data['recovery_ns']:.0f} ns", (data["recovery_ns"], 0.85),
+                   xycoords=("data", "axes fraction"), textcoords="offset points", xytext=(4, 0), fontsize=8)
+    out.set_ylabel("VOUT (V)")
+    out.set_title(f"Slowest overload recovery, {data['corner']}, output clipped at {RAIL_NAMES[data['clip']]}",
+                  fontsize=10)
+    error.set_ylim(-OVERLOAD_ZOOM, OVERLOAD_ZOOM)
+    error.set_ylabel(f"VOUT - {data['reference_v']:.4f} V (mV)", fontsize=8)
+    error.set_xlabel("Time from the input's return to mid-scale (ns)")
+    for axis in (out, error):
+        axis.grid(True, linewidth=0.3)
+    return fig
+
+
 DRAW = {
     "closed_loop": draw_closed_loop,
     "loop_gain": draw_loop_gain,
     "step": draw_step,
     "function": draw_function,
+    "overload": draw_overload,
 }
 
 

@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import datasheet_plots as plots  # noqa: E402
 from test_measure_frequency import three_pole_loop, write_ac, write_loop  # noqa: E402
-from test_measure_time import function_waveforms, settle_waveforms  # noqa: E402
+from test_measure_time import CLIPPED, OVERLOAD_STARTS, REFERENCE, first_order_recovery  # noqa: E402
+from test_measure_time import function_waveforms, overload_waveforms, settle_waveforms  # noqa: E402
 from test_measure_time import write_table as write_time_table  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
@@ -28,11 +29,18 @@ TAU = {"tt": 12e-9, "ss_cold": 14e-9, "ss_hot": 20e-9, "ff_cold": 8e-9, "ff_hot"
 SLOW_EDGE = 3  # of four, 1.5 times the corner's time constant
 EDGE_MIDDLES = [1.0005e-6, 3.5005e-6, 6.0005e-6, 8.5005e-6]
 SAMPLE_ERRORS = [1.5e-3, -3.0e-3, 0.5e-3, 7.25e-3, -2.0e-3, 0.0, 4.0e-3, -6.5e-3, 1.0e-3]
+RECOVERY_TAU = {"tt": 40e-9, "ss_cold": 60e-9, "ss_hot": 50e-9, "ff_cold": 30e-9, "ff_hot": 35e-9}
+SLOW_CLIP = "low"  # 1.5 times the corner's time constant, on the second return
 
 
 def write_settle(folder, tau):
     taus = [tau * (1.5 if number == SLOW_EDGE else 1.0) for number in range(1, 5)]
     write_time_table(folder, "settle", settle_waveforms(taus, step=1e-9))
+
+
+def write_overload(folder, tau, slow=SLOW_CLIP):
+    taus = {clip: tau * (1.5 if clip == slow else 1.0) for clip in ("high", "low")}
+    write_time_table(folder, "overload", overload_waveforms(taus))
 
 
 def write_run(spec):
@@ -43,6 +51,7 @@ def write_run(spec):
         write_ac(folders["ac"], plots.LEVEL, NATURAL[corner], 1 / math.sqrt(2))
         write_loop(folders["loop"], plots.LEVEL, three_pole_loop(LOOP_GAIN[corner]))
         write_settle(folders["settle"], TAU[corner])
+        write_overload(folders["overload"], RECOVERY_TAU[corner])
     write_time_table(Path(spec, "function", plots.FUNCTION_CORNER), "function", function_waveforms(SAMPLE_ERRORS))
 
 
@@ -121,6 +130,36 @@ class CurveTest(Run):
             write_settle(Path(self.spec, "settle", fast), 5e-9)
             self.assertEqual(plots.collect(self.spec)["step"]["corner"], slow)
 
+    def test_overload_at_slowest_corner_and_clip(self):
+        overload = plots.collect(self.spec)["overload"]
+        self.assertEqual(list(overload["recovery"]), list(plots.CORNERS))
+        self.assertEqual(overload["corner"], "ss_cold")
+        self.assertEqual(overload["clip"], "low")
+        expected = first_order_recovery("low", 1.5 * RECOVERY_TAU["ss_cold"])
+        self.assertAlmostEqual(overload["recovery_ns"], expected, delta=0.1)
+        self.assertAlmostEqual(overload["recovery"]["ss_cold"], expected, delta=0.1)
+        self.assertAlmostEqual(overload["edge_s"], OVERLOAD_STARTS[3] + 0.5e-9, delta=1e-10)
+        before, after = plots.OVERLOAD_WINDOW
+        self.assertGreaterEqual(overload["time"][0], overload["edge_s"] - before)
+        self.assertLessEqual(overload["time"][-1], overload["edge_s"] + after)
+        # the output leaves the clip at VSS and ends at the reference
+        self.assertAlmostEqual(overload["vout"][0], CLIPPED["low"], delta=1e-6)
+        self.assertAlmostEqual(overload["vout"][-1], REFERENCE, delta=1e-6)
+        self.assertAlmostEqual(overload["error_mv"][0], (CLIPPED["low"] - REFERENCE) * 1e3, delta=1e-3)
+        self.assertAlmostEqual(overload["reference_v"], REFERENCE, delta=1e-9)
+
+    def test_overload_worst_follows_the_tables(self):
+        for slow, fast in (("ff_hot", "ss_cold"), ("ss_cold", "ff_hot")):
+            for clip, edge in (("high", OVERLOAD_STARTS[1]), ("low", OVERLOAD_STARTS[3])):
+                with self.subTest(slow=slow, clip=clip):
+                    write_overload(Path(self.spec, "overload", slow), 80e-9, slow=clip)
+                    write_overload(Path(self.spec, "overload", fast), 10e-9, slow=clip)
+                    overload = plots.collect(self.spec)["overload"]
+                    self.assertEqual(overload["corner"], slow)
+                    self.assertEqual(overload["clip"], clip)
+                    self.assertAlmostEqual(overload["edge_s"], edge + 0.5e-9, delta=1e-10)
+                    self.assertAlmostEqual(overload["recovery_ns"], first_order_recovery(clip, 120e-9), delta=0.1)
+
     def test_function_ideal_is_minus_two_about_vref(self):
         function = plots.collect(self.spec)["function"]
         self.assertEqual(function["corner"], "tt")
@@ -167,6 +206,14 @@ class BrokenRunTest(Run):
     def test_too_few_frequencies(self):
         shutil.copy(CASES / "plots_loop_short.txt", Path(self.spec, "loop", "ff_cold", "loop_0v9_current.txt"))
         self.assert_fails("too few for a sweep")
+
+    def test_missing_overload_table(self):
+        os.remove(Path(self.spec, "overload", "ss_hot", "overload.txt"))
+        self.assert_fails("overload.txt")
+
+    def test_garbled_overload_table(self):
+        shutil.copy(CASES / "overload_garbled.txt", Path(self.spec, "overload", "tt", "overload.txt"))
+        self.assert_fails("overload.txt:4: 3 columns")
 
     def test_missing_output_column(self):
         shutil.copy(CASES / "plots_settle_no_output.txt", Path(self.spec, "settle", "tt", "settle.txt"))
