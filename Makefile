@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 4
 
-.PHONY: sim test unit layout lef model signoff pending table plots datasheet mismatch clean
+.PHONY: sim test unit layout lef model signoff pending table plots datasheet mismatch distortion clean
 
 sim: layout
 	signoff sim signoff/driver.toml function --corner tt
@@ -61,14 +61,16 @@ table:
 
 # matplotlib goes into a venv under build/ when the Python lacks it. Debian's
 # python3-matplotlib would need root and serves only /usr/bin/python3.
-plots: layout
-	$(if $(RUN),,$(error set RUN to name the run, as in make plots RUN="signoff run signoff/driver.toml"))
-	@if $(PYTHON) -c "import matplotlib" 2>/dev/null; then python="$(PYTHON)"; else \
+PLOT_PYTHON = if $(PYTHON) -c "import matplotlib" 2>/dev/null; then python="$(PYTHON)"; else \
 		python=build/plots_venv/bin/python; \
 		if ! $$python -c "import matplotlib" 2>/dev/null; then \
 			$(PYTHON) -m venv build/plots_venv && $$python -m pip install --quiet matplotlib==3.10.8 || exit 1; \
 		fi; \
-	fi; \
+	fi
+
+plots: layout
+	$(if $(RUN),,$(error set RUN to name the run, as in make plots RUN="signoff run signoff/driver.toml"))
+	@$(PLOT_PYTHON); \
 	echo "$$python scripts/datasheet_plots.py build/signoff/driver/spec --run \"$(RUN)\""; \
 	$$python scripts/datasheet_plots.py build/signoff/driver/spec --run "$(RUN)"
 	$(PYTHON_EXE) scripts/layout_png.py feedback_network opamp bias_network mahogany_driver
@@ -82,6 +84,17 @@ datasheet: plots
 mismatch: layout
 	signoff sim signoff/driver.toml gain --corner ff_hot,ff_1v62_hot_low --samples 100 -j $(JOBS) --out build/mismatch/gain
 	signoff sim signoff/driver.toml offset --corner tt --samples 300 -j $(JOBS) --out build/mismatch/offset
+
+# outside CI: the distortion bench at all 19 corners, its table, and the
+# output spectrum at the worst corner at 500 kHz
+distortion: layout
+	signoff sim signoff/driver.toml distortion --corner $$($(PYTHON) scripts/distortion_table.py --corners) \
+		-j $(JOBS) --out build/distortion
+	$(PYTHON) scripts/distortion_table.py build/distortion/spec/distortion
+	@$(PLOT_PYTHON); \
+	run="make distortion at commit $$(git rev-parse --short HEAD)"; \
+	echo "$$python scripts/datasheet_plots.py build/distortion/spec --plot spectrum --run \"$$run\""; \
+	$$python scripts/datasheet_plots.py build/distortion/spec --plot spectrum --run "$$run"
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import measure_frequency  # noqa: E402
+import measure_spectrum  # noqa: E402
 import measure_time  # noqa: E402
 from waveform import MeasureError, column, read_table  # noqa: E402
 
@@ -16,7 +17,9 @@ BENCHES = ("ac", "loop", "settle", "function")
 LEVEL = "0v9"  # output level of the ac and loop curves
 FUNCTION_CORNER = "tt"
 STEP_WINDOW = (0.25e-6, 1.0e-6)  # shown before and after the worst edge
-PLOTS = ("closed_loop", "loop_gain", "step", "function")
+PLOTS = ("closed_loop", "loop_gain", "step", "function")  # from the whole run
+SPECTRUM_TONE = "500k"
+SPECTRUM_ORDERS = 10  # harmonics shown
 
 
 # FOLDERS
@@ -65,7 +68,7 @@ def loop_curve(folder):
 # STEP
 
 def worst_corner(settling):
-    """Corner with the longest settling time, the first in order on a tie."""
+    """Corner of the largest figure (the longest settling, the worst THD), the first in order on a tie."""
     if not settling:
         raise MeasureError("no settling times to compare")
     return max(settling, key=settling.get)
@@ -108,27 +111,77 @@ def function_curve(folder):
     }
 
 
+# OUTPUT SPECTRUM
+
+def distortion_corners(spec):
+    """The five corners, then any other corner that the distortion bench ran at."""
+    for corner in CORNERS:
+        corner_folder(spec, "distortion", corner)
+    others = sorted(name for name in os.listdir(os.path.join(spec, "distortion"))
+                    if name not in CORNERS and os.path.isdir(os.path.join(spec, "distortion", name)))
+    return list(CORNERS) + others
+
+
+def spectrum_curve(spec):
+    """Output spectrum at the corner of the worst THD at 500 kHz, in dBc."""
+    results = {corner: measure_spectrum.load(corner_folder(spec, "distortion", corner), SPECTRUM_TONE)
+               for corner in distortion_corners(spec)}
+    thd = {corner: result["thd_db"] for corner, result in results.items()}
+    corner = worst_corner(thd)
+    result = results[corner]
+    fundamental = result["bins"][result["periods"]]
+    shown = result["periods"] * SPECTRUM_ORDERS + result["periods"] // 2
+    bins = result["bins"][1:shown + 1]
+    resolution = measure_spectrum.TONES[SPECTRUM_TONE] / result["periods"]
+    return {
+        "corner": corner,
+        "thd": thd,
+        "freqs": [resolution * number for number in range(1, shown + 1)],
+        "level_db": [measure_spectrum.decibels(max(value, 1e-20) / fundamental) for value in bins],
+        "harmonic": [number % result["periods"] == 0 for number in range(1, shown + 1)],
+        "thd_db": result["thd_db"],
+        "hd2_db": result["hd2_db"],
+        "hd3_db": result["hd3_db"],
+        "floor_db": result["floor_db"],
+        "periods": result["periods"],
+    }
+
+
 # ALL DATA
 
-def collect(spec):
-    if not os.path.isdir(spec):
-        raise MeasureError(f"{spec}: no such folder")
+def closed_loop_data(spec):
+    return {corner: closed_loop_curve(corner_folder(spec, "ac", corner)) for corner in CORNERS}
 
-    closed_loop = {corner: closed_loop_curve(corner_folder(spec, "ac", corner)) for corner in CORNERS}
-    loop = {corner: loop_curve(corner_folder(spec, "loop", corner)) for corner in CORNERS}
 
+def loop_data(spec):
+    return {corner: loop_curve(corner_folder(spec, "loop", corner)) for corner in CORNERS}
+
+
+def step_data(spec):
     settle = {corner: measure_time.settle(corner_folder(spec, "settle", corner)) for corner in CORNERS}
     settling = {corner: figures["settling_ns"] for corner, figures in settle.items()}
     step_corner = worst_corner(settling)
     step = step_curve(corner_folder(spec, "settle", step_corner), settle[step_corner])
+    return {"corner": step_corner, "settling": settling, **step}
 
-    function = function_curve(corner_folder(spec, "function", FUNCTION_CORNER))
-    return {
-        "closed_loop": closed_loop,
-        "loop_gain": loop,
-        "step": {"corner": step_corner, "settling": settling, **step},
-        "function": {"corner": FUNCTION_CORNER, **function},
-    }
+
+def function_data(spec):
+    return {"corner": FUNCTION_CORNER, **function_curve(corner_folder(spec, "function", FUNCTION_CORNER))}
+
+
+COLLECT = {
+    "closed_loop": closed_loop_data,
+    "loop_gain": loop_data,
+    "step": step_data,
+    "function": function_data,
+    "spectrum": spectrum_curve,
+}
+
+
+def collect(spec, names=PLOTS):
+    if not os.path.isdir(spec):
+        raise MeasureError(f"{spec}: no such folder")
+    return {name: COLLECT[name](spec) for name in names}
 
 
 # DRAWING
@@ -215,11 +268,37 @@ def draw_function(pyplot, data, run):
     return fig
 
 
+def draw_spectrum(pyplot, data, run):
+    fig, (axis,) = figure(pyplot, run)
+    bottom = -160  # dBc, below every harmonic and above the numerical floor
+    freqs = [freq / 1e6 for freq in data["freqs"]]
+    for freq, level, harmonic in zip(freqs, data["level_db"], data["harmonic"]):
+        if level > bottom:
+            axis.vlines(freq, bottom, level, color="tab:blue" if harmonic else "0.5", linewidth=1.5)
+    for order in range(2, SPECTRUM_ORDERS + 1):
+        index = order * data["periods"] - 1
+        if data["level_db"][index] > bottom:
+            axis.annotate(f"H{order}", (freqs[index], data["level_db"][index]), textcoords="offset points",
+                          xytext=(0, 3), ha="center", fontsize=7)
+    axis.text(0.98, 0.96, f"THD {data['thd_db']:.1f} dBc\nHD2 {data['hd2_db']:.1f} dBc\n"
+                          f"HD3 {data['hd3_db']:.1f} dBc\nlargest other bin {data['floor_db']:.0f} dBc",
+              transform=axis.transAxes, ha="right", va="top", fontsize=8)
+    axis.set_xlim(0, freqs[-1])
+    axis.set_ylim(bottom, 10)
+    axis.set_xlabel("Frequency (MHz)")
+    axis.set_ylabel("VOUT (dBc)")
+    axis.set_title(f"Output spectrum, 0.4 to 1.4 V sine at {measure_spectrum.TONES[SPECTRUM_TONE] / 1e3:.0f} kHz "
+                   f"into 2 pF, {data['corner']}", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    return fig
+
+
 DRAW = {
     "closed_loop": draw_closed_loop,
     "loop_gain": draw_loop_gain,
     "step": draw_step,
     "function": draw_function,
+    "spectrum": draw_spectrum,
 }
 
 
@@ -233,7 +312,7 @@ def write_plots(data, run, out):
     # the end, so a failure while drawing leaves the old set in place.
     written = []
     try:
-        for name in PLOTS:
+        for name in data:
             fig = DRAW[name](pyplot, data[name], run)
             fig.tight_layout(rect=(0, 0.03, 1, 1))
             scratch = os.path.join(out, f".{name}.png.part")
@@ -254,6 +333,8 @@ def main(argv=None):
     parser.add_argument("spec", metavar="SPEC_FOLDER", help="folder of BENCH/CORNER/ folders, such as build/signoff/driver/spec")
     parser.add_argument("--run", required=True, help="the run that made the tables, printed under each plot")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the PNG files")
+    parser.add_argument("--plot", action="append", choices=sorted(COLLECT), dest="plots",
+                        help=f"draw only this plot (repeatable); the default is {', '.join(PLOTS)}")
     args = parser.parse_args(argv)
     if not args.run.strip():
         parser.error("--run is empty")
@@ -263,7 +344,7 @@ def main(argv=None):
     # Every table is read and checked before the first plot is drawn, so a
     # missing or broken table leaves doc/ as it was.
     try:
-        data = collect(args.spec)
+        data = collect(args.spec, args.plots or PLOTS)
     except MeasureError as error:
         print(f"error: {error}; no plot written", file=sys.stderr)
         return 1

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import datasheet_plots as plots  # noqa: E402
 from test_measure_frequency import three_pole_loop, write_ac, write_loop  # noqa: E402
+from test_measure_spectrum import record, write_distortion  # noqa: E402
 from test_measure_time import function_waveforms, settle_waveforms  # noqa: E402
 from test_measure_time import write_table as write_time_table  # noqa: E402
 from waveform import MeasureError  # noqa: E402
@@ -129,6 +130,67 @@ class CurveTest(Run):
         index = min(range(len(function["time"])), key=lambda row: abs(function["time"][row] - 15.2e-6))
         self.assertAlmostEqual(function["ideal"][index], 1.4, delta=2e-3)
         self.assertAlmostEqual(function["sample"][index], 1.4 + SAMPLE_ERRORS[0], delta=2e-3)
+
+
+# OUTPUT SPECTRUM
+
+SECOND_HARMONIC = {"tt": -80, "ss_cold": -66, "ss_hot": -72, "ff_cold": -78, "ff_hot": -70, "tt_low": -75}  # dBc
+
+
+class SpectrumTest(unittest.TestCase):
+    def setUp(self):
+        scratch = tempfile.mkdtemp(prefix="datasheet_plots_")
+        self.addCleanup(shutil.rmtree, scratch)
+        self.spec = os.path.join(scratch, "spec")
+        for corner, level in SECOND_HARMONIC.items():
+            self.write_corner(corner, level)
+        self.out = os.path.join(scratch, "doc")
+        os.mkdir(self.out)
+
+    def write_corner(self, corner, level):
+        folder = Path(self.spec, "distortion", corner)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_distortion(folder, {"500k": record("500k", harmonics={2: level, 3: level - 15})})
+
+    def spectrum(self):
+        return plots.collect(self.spec, ["spectrum"])["spectrum"]
+
+    def test_worst_corner_and_its_harmonics(self):
+        spectrum = self.spectrum()
+        self.assertEqual(spectrum["corner"], "ss_cold")
+        self.assertEqual(list(spectrum["thd"])[:5], list(plots.CORNERS))
+        self.assertIn("tt_low", spectrum["thd"])
+        self.assertAlmostEqual(spectrum["hd2_db"], -66, delta=0.1)
+        self.assertAlmostEqual(spectrum["hd3_db"], -81, delta=0.1)
+
+        # two periods, so every second bin from 250 kHz on is a harmonic
+        self.assertAlmostEqual(spectrum["freqs"][0], 250e3)
+        self.assertEqual(spectrum["harmonic"][:4], [False, True, False, True])
+        self.assertAlmostEqual(spectrum["level_db"][1], 0.0, delta=0.01)
+        self.assertAlmostEqual(spectrum["level_db"][3], -66, delta=0.1)
+        self.assertAlmostEqual(spectrum["level_db"][5], -81, delta=0.1)
+        self.assertLess(spectrum["level_db"][2], -100)
+        self.assertAlmostEqual(spectrum["freqs"][-1], 5.25e6)
+
+    def test_worst_corner_in_either_order(self):
+        for worse, better in (("tt_low", "ss_cold"), ("ss_cold", "tt_low")):
+            self.write_corner(worse, -60)
+            self.write_corner(better, -90)
+            self.assertEqual(self.spectrum()["corner"], worse)
+
+    def test_locked_corner_missing_fails(self):
+        shutil.rmtree(Path(self.spec, "distortion", "ff_cold"))
+        with self.assertRaises(MeasureError) as caught:
+            self.spectrum()
+        self.assertIn("no such corner folder", str(caught.exception))
+
+    def test_broken_table_fails(self):
+        shutil.copy(CASES / "distortion_garbled.txt", Path(self.spec, "distortion", "tt_low", "distortion_500k.txt"))
+        result = subprocess.run([sys.executable, str(SCRIPT), self.spec, "--plot", "spectrum", "--run", "test run",
+                                 "--out", self.out], capture_output=True, text=True, timeout=120)
+        self.assertEqual(result.returncode, 1, result.stderr)
+        self.assertIn("distortion_500k.txt:4: not a number", result.stderr)
+        self.assertEqual(os.listdir(self.out), [])
 
 
 # MISSING OR BROKEN INPUT
