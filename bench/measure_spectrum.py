@@ -12,7 +12,7 @@ HARMONICS = range(2, 10)
 MIN_PERIODS = 2
 FLOOR_MARGIN = 10.0  # dB, least distance of the floor below the THD
 GAIN_RANGE = (1.5, 3.0)  # output tone over input tone, as a magnitude
-STEP_TOLERANCE = 1e-6  # share of the grid step, for the record's time step
+STEP_TOLERANCE = 1e-3  # share of the grid step; ngspice can overrun tmax by a few ppm
 
 
 def decibels(ratio):

@@ -81,7 +81,8 @@ def main(argv=None):
     sys.stdout.write(table(figures))
     for tone in measure_spectrum.TONES:
         corner = worst(figures, f"thd_{tone}_db")
-        print(f"worst THD at {tone}Hz: {figures[corner][f'thd_{tone}_db']:.2f} dBc at {corner}")
+        frequency = measure_spectrum.TONES[tone] / 1e3
+        print(f"worst THD at {frequency:g} kHz: {figures[corner][f'thd_{tone}_db']:.2f} dBc at {corner}")
     return 0
 
 
