@@ -83,7 +83,7 @@ Results
 -------
 
 The figures below are from ``make distortion JOBS=2`` at commit
-fd4c39d (signoff 1.6c, 2026-12-25), after ``make layout``. It runs
+0267470 (signoff 1.6c, 2026-12-25), after ``make layout``. It runs
 
 ::
 
@@ -92,7 +92,7 @@ fd4c39d (signoff 1.6c, 2026-12-25), after ``make layout``. It runs
 at all 19 corners of signoff/driver.toml, on Magic's capacitance
 extraction of the three drawn cells, then prints the table below with
 scripts/distortion_table.py and draws doc/spectrum.png. All figures are
-in dBc. The run took 56 s of wall time and 104 CPU-seconds.
+in dBc. The run took 60 s of wall time and 109 CPU-seconds.
 
 =================  ========  ========  ========  ==========  ========  ========  ========  ==========
 Corner             THD 100k  HD2 100k  HD3 100k  Floor 100k  THD 500k  HD2 500k  HD3 500k  Floor 500k
