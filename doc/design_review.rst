@@ -350,22 +350,33 @@ each stands in signoff/pending under the key that the table names.
        MB0 only through the power-down switch xmsn, which runs below
        threshold at 1.62 V and -40 C.
      - high
-     - Not built yet (vbn_path, overload_bench). VBN is to get a
-       low-resistance path to MB0 at every corner.
-     - overload bench at 19 corners, when it is built
+     - xmsn is an nfet_01v8_lvt of 4/0.35 um: 445 uS at ss_cold and
+       914 uS at the fast 1.62 V cold corners, against MB0's 113 uS
+       (make switch_op). It is the only switch in series with a bias
+       line, and no capacitor was needed. The return from the low clip
+       now takes at most 235 ns at the 19 corners, and THD at 500 kHz
+       at ss_cold went from -61.5 to -77.1 dBc.
+     - overload_recovery at 19 corners, wake-up row, make switch_op,
+       make distortion
    * - 29
      - An overload bench with a short hold reads a recovery of 0.89 us
        for a true 1.11 us.
      - high
-     - Not built yet (overload_bench). Holds of 5 us and a check that the
-       reference window has settled.
-     - overload bench and its tests, when they are built
+     - bench/overload.spice drives VIN to VSS and to VDD through 50 ohm
+       and holds each clip and each return 6 us, at a 0.5 ns step from
+       each return edge through 2.1 us and over the last 1.3 us of each
+       hold. The run fails unless the reference window agrees within
+       0.05 mV with the window 1 us earlier.
+     - overload_recovery row and the overload tests of
+       tests/test_measure_time.py
    * - 30
      - A 1 us recovery does not make the next 1 MS/s sample good.
      - medium
-     - Not built yet (overload_bench). A stretch row at 300 ns beside
-       the 1 us row.
-     - overload rows, when they are built
+     - overload_recovery holds 1 us (at most one 1 MS/s sample lost) and
+       the stretch row overload_recovery_fast 300 ns (the next sample
+       good). The stretch row is missed at 11 of the 19 corners, by the
+       return from the clip at VDD (497 ns at ss_hot).
+     - overload_recovery and overload_recovery_fast at 19 corners
    * - 31
      - The 0.15 % check on the CI step cuts lies below what the decks
        resolve.
@@ -377,6 +388,11 @@ each stands in signoff/pending under the key that the table names.
      - A distortion reader that treats ngspice's rows as uniform samples
        misreads the deck.
      - medium
-     - Not built yet (distortion_bench). Resampling onto a uniform grid
-       from a run at reltol 1e-5, with a floor check.
-     - distortion bench and its tests, when they are built
+     - bench/distortion.spice runs at reltol 1e-5 with its maximum step
+       no coarser than the grid (9.77 ns at 100 kHz, 1.95 ns at
+       500 kHz). bench/measure_spectrum.py resamples onto that grid,
+       takes one coherent window of two periods, and fails when the
+       largest other bin lies within 10 dB of the THD. Its tests read a
+       -60 dBc third harmonic on uneven time points within 0.1 dB.
+     - distortion stretch rows at the five corners, make distortion at
+       19, tests/test_measure_spectrum.py

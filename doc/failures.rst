@@ -685,6 +685,31 @@ cold corners (make switch_op). No capacitor was added. It is the only
 switch in series with a bias line; the others pull a line to a rail in
 power-down and are off otherwise.
 
-The low-clip recovery at ss_cold fell to 193 ns on the extracted core,
-and the wake-up from power-down to 1751 ns there (signoff sim
+The return from the low clip at ss_cold fell to 194 ns on the extracted
+core (signoff sim signoff/driver.toml overload at the 19 corners), and
+the wake-up from power-down to 1751 ns there (signoff sim
 signoff/driver.toml powerdown --corner ss_cold).
+
+Overload recovery from the clip at VDD
+--------------------------------------
+
+The stretch row overload_recovery_fast (300 ns) is missed at 11 of the
+19 corners, all by the return from the clip at VDD: 497 ns at ss_hot,
+476 ns at ff_1v62_hot_high and 324 ns at tt (signoff sim
+signoff/driver.toml overload at the 19 corners). With the output
+clipped at VDD the pair pulls X down to 0.13 V, M9 goes into triode and
+Y follows X from 0.52 to 0.12 V (ss_hot, schematic, with X, Y and VCB
+saved). When the input returns, Y jumps back and its gate-source
+capacitance kicks VCB up by 36 mV. VCB then settles through the
+100 kohm filter and its 2.3 pF with a time constant of about 0.35 us,
+and VOUT follows at about 1/23 of the VCB error, 0.86 mV at 300 ns and
+0.47 mV at 500 ns. The 1 us row is met at every corner.
+
+We tried a shorter filter on the schematic at ss_hot (one attempt, on a
+copy). With 50 and 25 kohm in place of 100 kohm the return from the
+clip at VDD took 422 and 362 ns, but the return from the clip at VSS
+rose from 222 to 417 and 443 ns, so the worst return did not improve and
+the filter was kept. A larger filter capacitor lowers the kick but
+slows its decay and the wake-up. Keeping Y from collapsing during the
+clip would need a clamp at X or Y inside the opamp cell, which has not
+been tried.
