@@ -39,7 +39,18 @@ xsar vout sample mid track track_b reset reset_b vdd_pin 0 sar_sample
 set wr_singlescale
 set wr_vecnames
 save v(vin_pin) v(vref_pin) v(sample) v(track) v(reset)
+
+* TIME STEP
+* The step is 1 ns from 14 us, where the saved data begin, 1 us before
+* the first input edge. Through the supply ramp and the release of PD it
+* is at most a fiftieth of the saved stretch (200 ns), and the truncation
+* error shortens it while the driver wakes. The tran line gives no tmax,
+* as in bench/powerdown.spice, so that nostepsizelimit can switch it.
+stop when time = 14u
+set nostepsizelimit
 tran 1n 24u 14u
+unset nostepsizelimit
+resume
 wrdata function.txt v(vin_pin) v(vref_pin) v(sample) v(track) v(reset)
 .endc
 

@@ -122,6 +122,7 @@ SETTLE_BAND = 0.5e-3  # V, 0.1 % of the 0.5 V output step
 SETTLE_EDGES = 4
 SETTLE_STRETCH = 200e-9  # end of each hold that gives the final value
 SETTLE_GUARD = 5e-9  # hold ends this long before the next input edge
+SETTLE_STEP = 2e-9  # largest data step at an exit from the band and in a reference window
 EDGE_THRESHOLD = 0.05  # V on the input pin that marks an edge
 EDGE_LEVEL_DELAY = 20e-9  # after the threshold, where the new input level is read
 STEP_RATIO = (1.0, 3.0)  # output step over input step, as a magnitude
@@ -171,6 +172,13 @@ def settling_time(time, vout, edge, end, final):
     return times[index] + share * (times[index + 1] - times[index]) - edge
 
 
+def largest_step(time, start, stop):
+    """Largest step between the data points that span start to stop, or the one step around a point."""
+    first = max(bisect.bisect_right(time, start) - 1, 0)
+    last = min(max(bisect.bisect_left(time, stop), first + 1), len(time) - 1)
+    return max(time[index + 1] - time[index] for index in range(first, last))
+
+
 def settle(folder):
     table, path = load(folder, "settle")
     time = column(table, "time", path)
@@ -189,7 +197,14 @@ def settle(folder):
     for start, end in zip(starts, ends):
         if end - start < SETTLE_STRETCH:
             raise MeasureError(f"{path}: hold from {start:.6g} to {end:.6g} s is too short")
-        finals.append(average(time, vout, end - SETTLE_STRETCH, end))
+        final = average(time, vout, end - SETTLE_STRETCH, end)
+
+        # The deck keeps its fine step only near the edges, and a coarse
+        # stretch here would blur the final value.
+        step = largest_step(time, end - SETTLE_STRETCH, end)
+        if step > SETTLE_STEP:
+            raise MeasureError(f"{path}: {step * 1e9:.3g} ns step in the reference window ending at {end:.6g} s")
+        finals.append(final)
 
     figures = {}
     for number, (edge, before, after) in enumerate(edges, start=1):
@@ -202,6 +217,13 @@ def settle(folder):
                 f"does not follow the input step {input_step:.4g} V"
             )
         seconds = settling_time(time, vout, edge, ends[number], finals[number])
+        if 0 < seconds < ends[number] - edge:
+            step = largest_step(time, edge + seconds, edge + seconds)
+            if step > SETTLE_STEP:
+                raise MeasureError(
+                    f"{path}: edge {number} leaves the band {seconds * 1e9:.1f} ns after it, "
+                    f"where the data step is {step * 1e9:.3g} ns"
+                )
         figures[f"settling_edge{number}_ns"] = seconds * 1e9
 
     worst = max(figures, key=figures.get)

@@ -28,7 +28,36 @@ cload vout 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vin_pin) v(vout)
-tran 0.1n 11u 0 0.5n
+
+* TIME STEP
+* The step is 0.5 ns from 250 ns before each input edge until 500 ns
+* after it, which covers the reference window that ends the hold before
+* the edge and the settling after it, and over the last 250 ns, the last
+* hold's window. Elsewhere it is at most a fiftieth of the run (220 ns).
+* The tran line gives no tmax, as in bench/powerdown.spice, so that
+* nostepsizelimit can switch it. The last stretch starts off the grid of
+* the end time: a resumed run whose steps land exactly on tstop writes
+* its last point twice or stops with a time step too small.
+stop when time = 0.75u
+stop when time = 1.5u
+stop when time = 3.25u
+stop when time = 4u
+stop when time = 5.75u
+stop when time = 6.5u
+stop when time = 8.25u
+stop when time = 9u
+stop when time = 10.7498u
+
+set nostepsizelimit
+tran 0.5n 11u
+repeat 4
+  unset nostepsizelimit
+  resume
+  set nostepsizelimit
+  resume
+end
+unset nostepsizelimit
+resume
 wrdata settle.txt v(vin_pin) v(vout)
 .endc
 

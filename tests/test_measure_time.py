@@ -52,10 +52,10 @@ EDGE_STARTS = [1e-6, 3.5e-6, 6e-6, 8.5e-6]
 INPUT_LEVELS = [0.9, 0.65, 0.9, 1.15, 0.9]
 
 
-def settle_waveforms(taus, delay=0.0, edge_time=1e-9, shapes=None, step=0.5e-9, gain=-2.0):
+def settle_waveforms(taus, delay=0.0, edge_time=1e-9, shapes=None, step=0.5e-9, gain=-2.0, time=None):
     """Input steps as in the deck, output as first-order responses from each 50 % point."""
     shapes = shapes or {}
-    time = grid(0, 11e-6, step)
+    time = time or grid(0, 11e-6, step)
     midpoints = [start + edge_time / 2 for start in EDGE_STARTS]
     finals = [0.9 + gain * (level - 0.9) for level in INPUT_LEVELS]
     vin, vout = [], []
@@ -80,6 +80,18 @@ def settle_waveforms(taus, delay=0.0, edge_time=1e-9, shapes=None, step=0.5e-9, 
                 value = finals[number + 1] + (finals[number] - finals[number + 1]) * decay
         vout.append(value)
     return {"time": time, "v(vin_pin)": vin, "v(vout)": vout}
+
+
+def stepped_grid(before=250e-9, after=500e-9, fine=0.5e-9, coarse=220e-9, stop=11e-6):
+    """Fine steps from before each input edge until after it and over the last stretch, coarse ones elsewhere."""
+    stretches = [(start - before, start + after) for start in EDGE_STARTS] + [(stop - before, stop)]
+    time, now = [], 0.0
+    for fine_start, fine_stop in stretches:
+        for low, high, step in ((now, fine_start, coarse), (fine_start, fine_stop, fine)):
+            count = math.ceil((high - low) / step - 1e-9)
+            time += [low + (high - low) * index / count for index in range(count)]
+        now = fine_stop
+    return time + [stop]
 
 
 class SettleTest(Folder):
@@ -142,6 +154,26 @@ class SettleTest(Folder):
         figures = self.run_settle(settle_waveforms([10e-9] * 4, shapes={3: ripple}))
         self.assertAlmostEqual(figures["settling_edge3_ns"], 2500 - 5, delta=0.01)
         self.assertEqual(figures["settling_worst_edge"], 3)
+
+    def test_bench_time_steps(self):
+        # The bench steps 220 ns outside 250 ns before each edge to 500 ns after it.
+        taus = [12e-9, 33e-9, 21e-9, 15e-9]
+        figures = self.run_settle(settle_waveforms(taus, time=stepped_grid()))
+        for number, tau in enumerate(taus, start=1):
+            self.assertAlmostEqual(figures[f"settling_edge{number}_ns"], tau * LN_1000 * 1e9, delta=0.05)
+        self.assertEqual(figures["settling_worst_edge"], 2)
+
+    def test_exit_in_coarse_step_fails(self):
+        # 70 ns takes 484 ns into the band, past the fine stretch of 300 ns.
+        with self.assertRaises(MeasureError):
+            self.run_settle(settle_waveforms([10e-9, 70e-9, 10e-9, 10e-9], time=stepped_grid(after=300e-9)))
+        figures = self.run_settle(settle_waveforms([10e-9, 70e-9, 10e-9, 10e-9], time=stepped_grid()))
+        self.assertAlmostEqual(figures["settling_edge2_ns"], 70 * LN_1000, delta=0.05)
+
+    def test_reference_window_in_coarse_step_fails(self):
+        # The window ends 5 ns before each edge and starts 200 ns earlier.
+        with self.assertRaises(MeasureError):
+            self.run_settle(settle_waveforms([10e-9] * 4, time=stepped_grid(before=150e-9)))
 
     def test_dead_output_fails(self):
         columns = settle_waveforms([10e-9] * 4)
