@@ -35,9 +35,9 @@ save v(vin_pin) v(vout)
 * the edge and the settling after it, and over the last 250 ns, the last
 * hold's window. Elsewhere it is at most a fiftieth of the run (220 ns).
 * The tran line gives no tmax, as in bench/powerdown.spice, so that
-* nostepsizelimit can switch it. The last stretch starts off the grid of
-* the end time: a resumed run whose steps land exactly on tstop writes
-* its last point twice or stops with a time step too small.
+* nostepsizelimit can switch it. The last stretch starts off the 0.5 ns
+* grid of the end time, because a resumed run whose steps land exactly on
+* tstop writes its last point twice or stops with a time step too small.
 stop when time = 0.75u
 stop when time = 1.5u
 stop when time = 3.25u
