@@ -16,9 +16,11 @@ rsource SOURCE PIN 50
 
 * CPU LOAD
 * Current pulses of the CPU's logic on the shared pin, 50 MHz clock,
-* 8 mA peak, 2 ns triangles on each rising clock edge.
-.subckt cpu_load VDD_PIN VSS
-icpu VDD_PIN VSS pulse(0 8m 0.5n 1n 1n 0 20n)
+* 8 mA peak, 2 ns triangles on each rising clock edge from START.
+* ngspice takes a pulse width of 0 as none given and holds the peak for
+* the whole run, so the top of each triangle lasts 1 ps.
+.subckt cpu_load VDD_PIN VSS start=0.5n
+icpu VDD_PIN VSS pulse(0 8m {start} 1n 1n 1p 20n)
 .ends cpu_load
 
 * SAR SAMPLE SWITCH

@@ -5,10 +5,12 @@
 
 * SUPPLY AND BIAS
 * The board supply ramps up with the driver powered down, and PD is
-* released 1 us after the ramp. The CPU draws its pulses all the time.
+* released 1 us after the ramp. The CPU's pulses start with the fine
+* time step at 14 us, 1 us before the first sample, because 50 MHz
+* pulses through the start-up would take four times the CPU time.
 vboard vdd_board 0 pwl(0 0 10u {vdd})
 xpackage vdd_board vdd_pin 0 package
-xcpu vdd_pin 0 cpu_load
+xcpu vdd_pin 0 cpu_load start=14.0005u
 ibias vdd_board ibias_pin 10u
 vpd pd 0 pwl(0 0 10u {vdd} 11u {vdd} 11.001u 0)
 
