@@ -54,7 +54,7 @@ down to an odd length), so the reader needs only the standard library
 and CI installs nothing for it.
 
 At ss_cold, successive periods of 500 kHz differ by 5 uV after two
-periods and by 0.03 uV after three. The floor reads -209 to -237 dBc at
+periods and by 0.03 uV after three. The floor reads -210 to -237 dBc at
 the 19 corners. It shows how exactly the record repeats, not how
 accurate it is. The accuracy was checked with a copy of the deck at
 reltol 1e-6 and half the maximum step, on the same grid, at tt, ss_cold
@@ -77,13 +77,14 @@ specification's other figures are those of a 10-bit SAR ADC. Its noise
 bound of 350 uVrms leaves a full-scale sine (0.354 Vrms) 60 dB of SNR,
 and its settling band is 0.1 % of the step. A 12-bit converter would ask
 -74 dBc, which the driver meets at 100 kHz at every corner but ff_hot
-and ff_1v62_hot_low, and at 500 kHz at only six of the 19 corners.
+and ff_1v62_hot_low, and at 500 kHz at 10 of the 19 corners. The nine
+that miss it at 500 kHz are the hot corners and tt_low.
 
 Results
 -------
 
 The figures below are from ``make distortion JOBS=2`` at commit
-0267470 (signoff 1.6c, 2026-12-25), after ``make layout``. It runs
+c389504 (signoff 1.6c, 2026-12-25), after ``make layout``. It runs
 
 ::
 
@@ -92,118 +93,226 @@ The figures below are from ``make distortion JOBS=2`` at commit
 at all 19 corners of signoff/driver.toml, on Magic's capacitance
 extraction of the three drawn cells, then prints the table below with
 scripts/distortion_table.py and draws doc/spectrum.png. All figures are
-in dBc. The run took 60 s of wall time and 109 CPU-seconds.
+in dBc. The run took 63 s of wall time and 108 CPU-seconds.
 
 =================  ========  ========  ========  ==========  ========  ========  ========  ==========
 Corner             THD 100k  HD2 100k  HD3 100k  Floor 100k  THD 500k  HD2 500k  HD3 500k  Floor 500k
 =================  ========  ========  ========  ==========  ========  ========  ========  ==========
-tt                 -81.3     -81.6     -94.3     -215.1      -75.1     -75.3     -90.2     -225.0
-ss_cold            -85.0     -89.3     -88.4     -224.3      -61.5     -61.6     -80.5     -222.0
-ss_hot             -77.3     -89.2     -79.3     -227.4      -66.1     -70.5     -71.0     -217.7
-ff_cold            -79.6     -79.7     -97.1     -213.1      -75.8     -75.9     -94.8     -237.0
-ff_hot             -70.4     -70.5     -86.4     -209.5      -66.7     -66.8     -82.6     -231.9
-ss_1v62_cold_low   -83.7     -88.0     -86.8     -222.2      -62.8     -63.0     -78.5     -236.5
-ss_1v62_hot_low    -76.7     -94.3     -78.4     -213.6      -65.9     -72.5     -69.7     -222.3
-ss_1v98_cold_low   -79.6     -79.7     -97.1     -220.0      -75.9     -76.0     -94.9     -232.5
-ss_1v98_cold_high  -84.2     -84.3     -101.5    -218.9      -78.1     -78.2     -99.6     -224.7
-ss_1v98_hot_low    -76.2     -76.3     -92.1     -209.7      -70.5     -70.7     -86.0     -232.5
-ss_1v98_hot_high   -80.3     -80.4     -95.3     -216.7      -72.8     -72.9     -90.9     -224.7
-ff_1v62_cold_low   -82.3     -87.4     -85.1     -216.2      -73.4     -77.1     -78.4     -225.0
-ff_1v62_cold_high  -84.8     -107.3    -86.4     -227.3      -73.1     -75.2     -80.5     -219.2
-ff_1v62_hot_low    -72.5     -80.3     -74.7     -213.9      -64.1     -76.2     -67.0     -221.5
-ff_1v62_hot_high   -74.2     -103.9    -75.8     -228.8      -64.6     -72.7     -68.4     -217.5
-ff_1v98_cold_high  -84.1     -84.2     -101.3    -219.1      -78.1     -78.1     -100.4    -225.2
-ff_1v98_hot_high   -74.4     -74.6     -90.4     -216.3      -69.1     -69.2     -88.0     -224.7
-tt_low             -78.7     -78.9     -92.6     -210.9      -73.6     -73.9     -87.1     -231.6
-tt_high            -83.5     -83.7     -95.4     -219.2      -75.8     -75.9     -93.5     -222.1
+tt                 -81.3     -81.5     -94.3     -215.0      -75.4     -75.6     -90.4     -224.8
+ss_cold            -86.4     -96.4     -88.1     -225.0      -77.1     -79.8     -83.6     -219.4
+ss_hot             -77.3     -89.8     -79.3     -227.8      -66.9     -73.3     -71.1     -217.6
+ff_cold            -79.6     -79.7     -97.1     -213.0      -75.8     -75.9     -94.9     -237.2
+ff_hot             -70.4     -70.5     -86.4     -209.6      -66.7     -66.8     -82.7     -232.9
+ss_1v62_cold_low   -82.3     -85.1     -86.6     -223.0      -76.4     -80.2     -80.9     -226.3
+ss_1v62_hot_low    -76.7     -93.4     -78.4     -213.7      -66.5     -75.8     -69.8     -222.1
+ss_1v98_cold_low   -79.6     -79.7     -97.1     -220.1      -76.0     -76.1     -95.1     -231.7
+ss_1v98_cold_high  -84.2     -84.2     -101.5    -218.8      -78.5     -78.5     -100.2    -226.0
+ss_1v98_hot_low    -76.1     -76.3     -92.1     -209.8      -70.6     -70.8     -86.2     -232.0
+ss_1v98_hot_high   -80.3     -80.4     -95.3     -216.5      -73.1     -73.2     -91.5     -225.4
+ff_1v62_cold_low   -82.1     -87.0     -85.1     -216.2      -74.9     -81.7     -78.4     -224.8
+ff_1v62_cold_high  -84.8     -106.3    -86.3     -226.8      -75.4     -80.1     -80.5     -219.1
+ff_1v62_hot_low    -72.5     -80.2     -74.7     -214.0      -64.2     -77.5     -67.0     -221.4
+ff_1v62_hot_high   -74.2     -105.2    -75.8     -229.2      -64.8     -73.8     -68.4     -217.5
+ff_1v98_cold_high  -84.1     -84.2     -101.3    -218.9      -78.3     -78.3     -100.8    -224.9
+ff_1v98_hot_high   -74.4     -74.5     -90.4     -216.1      -69.1     -69.2     -88.2     -224.8
+tt_low             -78.7     -78.8     -92.6     -210.9      -73.8     -74.0     -87.3     -231.1
+tt_high            -83.4     -83.7     -95.4     -219.1      -76.3     -76.5     -94.0     -222.5
 =================  ========  ========  ========  ==========  ========  ========  ========  ==========
 
-- The worst THD at 500 kHz is -61.5 dBc at ss_cold, 0.5 dB short of the
-  -62 dBc bound, so thd_500k and hd2_500k are missed there. The next is
-  -62.8 dBc at ss_1v62_cold_low, the same transistors, supply and
-  temperature with low passives. Every other corner meets the bound.
-- The worst THD at 100 kHz is -70.4 dBc at ff_hot.
-- The largest HD3 values are at the hot corners at 1.62 V, up to
-  -67.0 dBc at 500 kHz at ff_1v62_hot_low.
+- Every corner meets the -62 dBc bound at both tones.
+- The worst THD at 500 kHz is -64.2 dBc at ff_1v62_hot_low, set by HD3
+  (-67.0 dBc). The next are ff_1v62_hot_high (-64.8 dBc),
+  ss_1v62_hot_low (-66.5 dBc) and ss_hot (-66.9 dBc), all hot corners at
+  1.62 V and all limited by HD3. ff_hot (-66.7 dBc) is limited by HD2.
+- The worst THD at 100 kHz is -70.4 dBc at ff_hot, set by HD2
+  (-70.5 dBc).
+- ss_cold, the worst corner at 500 kHz before the VBN switch was
+  widened, reads -77.1 dBc.
 
 .. image:: spectrum.png
 
 Worst figure
 ------------
 
-The worst figure is set in the first stage, by its tail current. VBN
-reaches the diode MB0 only through the power-down switch xmsn, which
-runs below threshold at ss, 1.62 V and -40 C (the design review's case
-28). The output swing couples onto the weakly held VBN through the gate
-to drain capacitance of M7, and the extracted layout adds coupling of
-its own. The ripple modulates the tail M5, and so gm1, at the signal
-frequency. The pair's differential input carries the loop's error at
-the same frequency, and the product of the two is a second harmonic of
-the pair's output current. Both factors grow with the frequency, so HD2
-goes as its square. At ss_cold HD2 is -89.3 dBc at 100 kHz and -61.6
-dBc at 500 kHz, 28 dB apart for a factor of 5.
+Both worst figures are made in the second stage, by M6. At 500 kHz the
+hot corners at 1.62 V are limited by HD3, because M6 runs short of VSD
+at the top of the swing. At 100 kHz ff_hot is limited by HD2, because
+the class A current swing of M6 moves gm6 over the cycle. The loop
+divides what the second stage makes by less at the higher tone, which
+is why both figures are worse at 500 kHz. Before xmsn was widened, the
+worst figure was -61.5 dBc at ss_cold at 500 kHz, made by ripple on
+VBN in the tail of the input pair. Holding VBN now changes neither
+worst figure.
 
-We found it from these runs at ss_cold and 500 kHz, on copies in a
-scratch folder that are not committed:
+Headroom of M6 at 1.62 V
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-- Extra saved nodes on the schematic: a copy of the deck that saves the
-  four bias lines, X, D, Y and the currents of M1, M2, M6, M7 and M9,
-  named as the distortion bench in a copy of signoff/driver.toml and
-  run with ``signoff sim COPY.toml distortion --schematic --corner
-  ss_cold,ss_1v98_cold_high``. At ss_cold VBN carries 2.48 mV of the
-  fundamental, against 0.21 mV at ss_1v98_cold_high, where HD2 is
-  -79.8 dBc. The tail current (M1 plus M2) swings by 2.7 % and the
-  differential input by 7.28 mV. The second harmonic of the product,
-  3 x 7.28 mV x 2.7 % / 2, is 0.30 mV at VOUT (-64.5 dBc), against
-  0.27 mV simulated (-65.4 dBc). M6 swings from 45.2 to 75.8 uA about
-  60.6 uA at ss_cold and from 46.7 to 74.2 uA at ss_1v98_cold_high, and
-  X carries the same second harmonic (0.69 and 0.72 mV) at both, so the
-  class A output stage does not set the difference.
-- An ideal 1 nF from one bias line to VSS, as a diagnostic, in six
-  runs of a copy of the deck on the extracted netlist (``signoff sim
-  COPY.toml distortion --corner ss_cold``). With no line held, VBN
-  carries 3.74 mV of the fundamental there.
+With VOUT at 1.4 V and VDD at 1.62 V, M6 has 0.22 V of VSD. It carries
+75 uA there, and at 105 C its VDsat reaches 0.20 V, so M6 runs in the
+knee of its output curve whenever VOUT is above about 1.25 V. gds6
+rises from 5.6 uS at mid swing to 74 uS at the top, over twice the rest
+of the output conductance (gds7 and 1/R2, about 30 uS together). The
+incremental gain of the stage, gm6/(gds6 + gds7 + 1/R2), runs smoothly
+from 13 at the bottom of the swing to 19 at the top at 1.98 V. At
+1.62 V it follows the same curve up to about 1.25 V and then falls to 6
+at the top. To keep VOUT on the sine, the loop must pull X further down
+there. At 100 kHz VSG6 at the top is 10 mV larger at 1.62 V than at
+1.98 V, against 3 mV larger at mid swing and at the bottom.
 
-  ==========  ========  ========  ========
-  Line held   THD       HD2       HD3
-  ==========  ========  ========  ========
-  none        -61.5     -61.6     -80.5
-  VBN         -79.5     -87.3     -83.4
-  VBP         -61.6     -61.7     -81.6
-  VCB         -61.4     -61.5     -80.5
-  VBS         -61.8     -61.9     -81.1
-  all four    -79.5     -87.2     -83.4
-  ==========  ========  ========  ========
+This bend on one side of the cycle puts 1.14 mV of third harmonic on X
+at both tones, while the current of M6 has a third harmonic of only
+0.05 uA (0.3 % of its swing). The loop passes 8 % of the harmonic on X
+to VOUT at 300 kHz and 19 % at 1.5 MHz, which gives HD3 of -74.8 and
+-67.5 dBc on the schematic. The bend also makes a second harmonic, which
+partly cancels the one from the class A swing below, so HD2 at 1.62 V
+is lower than at 1.98 V and HD3 is left as the larger. A knee also
+gives a long series of harmonics. At 500 kHz in the run of the table,
+H4 and H5 are -70.8 and -72.7 dBc at ff_1v62_hot_low (the spectrum
+above), against -92.5 and -95.5 dBc at ff_hot.
 
-  Holding VBP, VCB or VBS removes their own ripple but leaves VBN's, and
-  changes nothing. Only the devices on VBN matter.
-- Copies of the project with one gate on VBN fed through an ideal
-  10 Mohm and 1 nF filter, as a diagnostic, on the schematic (``signoff
-  sim signoff/driver.toml distortion --schematic --corner ss_cold`` in
-  each copy, -65.2 dBc of THD and -65.4 dBc of HD2 without the filter).
-  With M5 filtered, HD2 falls to -81.5 dBc (THD -77.2 dBc), so the tail
-  carries the harmonic into the pair, although VBN still carries
-  2.82 mV. With M7 filtered, VBN carries 0.04 mV and HD2 falls to
-  -88.3 dBc (THD -79.9 dBc), so M7's gate is what couples the output
-  into VBN. The ripple was read with the saved nodes of the first run,
-  added to each copy.
+The other hot corners at 1.62 V leave M6 27 to 42 mV above VDsat at the
+top, with gds6 up to 61 to 69 uS, and follow ff_1v62_hot_low in the
+table. At -40 C the same 0.22 V leaves 96 mV at ss_cold and 79 mV at
+ff_1v62_cold_low, because VDsat is lower, and HD3 at 500 kHz is -83.6
+and -78.4 dBc there.
 
-The layout reads 3.7 dB worse than the schematic at ss_cold (-61.5
-against -65.2 dBc), in proportion to its larger VBN ripple (3.74
-against 2.48 mV). Holding VBN took the THD to -79.5 dBc, so the
-low-resistance path from VBN to MB0 that case 28 asks for should remove
-most of this harmonic. The bench is to be run again at the 19 corners
-once the bias network has changed.
+Class A swing of M6 at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The other corners were not traced. At ff_hot HD2 changes little with
-frequency (-70.5 dBc at 100 kHz, -66.8 dBc at 500 kHz), so it does not
-come from this mechanism, and HD3 at the hot 1.62 V corners was not
-looked into.
+The current that M6 supplies to the output is mostly R2's. It swings
+from 45 to 75 uA about 60 uA, and at ff_hot gm6 follows it from 489 to
+703 uS. M6 stays 0.39 V or more above VDsat over the whole cycle there,
+so the knee plays no part. To draw a sine of current through the curved
+gm6, X needs a second harmonic. A cubic fit of VSG6 against the current
+of M6 over the cycle accounts for 1.03 mV of it. M7 takes a 0.10 uA
+second harmonic from the output (its gds rises from 1.6 to 4.6 uS near
+0.4 V), which asks for about 0.16 mV more, and X carries 1.21 mV in
+all. The loop passes 12 % of it to VOUT at 200 kHz and 16 % at 1 MHz,
+so HD2 changes little with the tone (-70.5 and -66.8 dBc). The corners
+with low resistors are the worst for HD2 because R2 draws the most
+current there (-78.8 dBc at tt_low against -83.7 dBc at tt_high, at
+100 kHz).
+
+Runs
+~~~~
+
+These runs are on copies in a scratch folder that are not committed.
+Each copy of the deck is named as the distortion bench in a copy of
+signoff/driver.toml. All were at ff_1v62_hot_low unless a corner is
+named.
+
+- Supply sweep on the extracted cells, with the committed configuration
+  and deck (``signoff sim signoff/driver.toml distortion --corner
+  ff_1v62_hot_low --at vdd=1.62,1.66,1.70,1.75,1.80,1.98 -j 2``). VDD
+  lifts X and D with it, so M3, M4, M8 and M11 keep their VSD and the
+  pair only gains VDS, while the VSD of M6 at the top grows. At 1.98 V
+  the corner is ff_hot, and the run gives ff_hot's figures exactly. The
+  pair sees the same 8.6 mV of differential input at 1.62 and 1.98 V at
+  500 kHz, yet HD3 is 15.7 dB lower at 1.98 V, so the first stage's own
+  share is about -83 dBc or less.
+
+  =======  ========  ========  ========  ========  ========  ========
+  VDD      THD 100k  HD2 100k  HD3 100k  THD 500k  HD2 500k  HD3 500k
+  =======  ========  ========  ========  ========  ========  ========
+  1.62 V   -72.5     -80.2     -74.7     -64.2     -77.5     -67.0
+  1.66 V   -72.9     -74.8     -78.4     -67.8     -72.6     -71.3
+  1.70 V   -72.2     -72.9     -81.0     -68.4     -70.0     -74.7
+  1.75 V   -71.5     -71.8     -83.3     -67.9     -68.5     -77.7
+  1.80 V   -71.0     -71.2     -84.6     -67.5     -67.8     -79.7
+  1.98 V   -70.4     -70.5     -86.4     -66.7     -66.8     -82.7
+  =======  ========  ========  ========  ========  ========  ========
+
+- The swing moved and narrowed, on the extracted cells. The copy of the
+  deck takes the source's amplitude and mid level as parameters (ampl,
+  vinmid) and saves X, D, Y and INN beside VOUT. At the deck's own
+  values it gives the committed figures exactly. ``signoff sim
+  SWING.toml distortion --corner ff_1v62_hot_low,ff_hot --at
+  ampl=0.2005 --at vinmid=V -j 2`` ran with V of 0.9, 0.9501 and
+  0.8499. Removing the top of the swing removes the HD3, and removing
+  the bottom leaves it.
+
+  ==========  ========  ========  ========  ========  ===============
+  VOUT (V)    THD 500k  HD2 500k  HD3 500k  HD3 100k  ff_hot HD2 100k
+  ==========  ========  ========  ========  ========  ===============
+  0.4 to 1.4  -64.2     -77.5     -67.0     -74.7     -70.5
+  0.5 to 1.3  -71.5     -73.2     -77.4     -84.1     -72.8
+  0.4 to 1.2  -68.5     -68.8     -80.9     -86.2     -71.0
+  0.6 to 1.4  -63.2     -71.6     -66.4     -74.7     -74.3
+  ==========  ========  ========  ========  ========  ===============
+
+- Operating points over the cycle, on the schematic. The copy of the
+  deck saves X, D, Y, INN, VBN and the tail node, the id, gm, gds and
+  vdsat of M6, the id, gds and vdsat of M7 and the currents of M1, M2
+  and M9, and runs its second tone through alterparam and reset. It
+  gives the committed deck's schematic figures exactly (``signoff sim
+  signoff/driver.toml distortion --schematic --corner
+  ff_1v62_hot_low,ff_hot -j 2``, -64.7 and -67.1 dBc at 500 kHz).
+  ``signoff sim PROBE.toml distortion --schematic --corner
+  ff_1v62_hot_low,ff_1v62_hot_high,ss_1v62_hot_low,ss_hot,ff_hot,tt -j
+  2``, the same with ``--corner ss_cold,ff_1v62_cold_low``, and
+  ``signoff sim PROBE.toml distortion --schematic --corner
+  ff_1v62_hot_low --at vdd=1.62,1.8 -j 2`` for X at 1.8 V. VSD6 is
+  VDD minus VOUT, and VDsat6 is the model's own.
+
+  =================  ================  ==========  ========  ========
+  Corner             Least VSD6 minus  Most gds6   Least M9  HD3 500k
+                     VDsat6                        current
+  =================  ================  ==========  ========  ========
+  ff_1v62_hot_low    24 mV             74 uS       21.9 uA   -67.5
+  ff_1v62_hot_high   27 mV             69 uS       21.4 uA   -68.8
+  ss_1v62_hot_low    39 mV             65 uS       24.1 uA   -70.2
+  ss_hot             42 mV             61 uS       23.7 uA   -71.5
+  ff_1v62_cold_low   79 mV             45 uS       22.7 uA   -78.8
+  ss_cold            96 mV             38 uS       24.9 uA   -83.8
+  tt                 245 mV            12 uS       23.5 uA   -90.7
+  ff_hot             391 mV            7.6 uS      22.2 uA   -83.0
+  =================  ================  ==========  ========  ========
+
+  M9 keeps 21 uA or more at every point of the cycle, so the current
+  buffer never cuts off. M7 keeps 0.18 V above its VDsat of 0.22 V at
+  VOUT = 0.4 V. X carries 1.14, 0.28 and 0.21 mV of third harmonic at
+  500 kHz at 1.62, 1.8 and 1.98 V.
+- VBN held by an ideal 1 nF to VSS, as a diagnostic, on the extracted
+  cells. The copy of SWING's deck adds the capacitor with its value as a
+  parameter (``signoff sim HELD.toml distortion --corner
+  ff_1v62_hot_low --at cheld=1e-18,1e-9 -j 2``, then ``--corner
+  ff_hot``). VBN carries 0.42 mV of the fundamental at 500 kHz without
+  it. At ff_1v62_hot_low HD3 at 500 kHz stays at -67.0 dBc, THD goes
+  from -64.2 to -64.3 dBc and HD2 from -77.5 to -82.8 dBc. At ff_hot
+  HD2 at 100 kHz goes from -70.5 to -70.4 dBc.
+- R2's current supplied by an ideal source at VOUT, as a diagnostic.
+  The copy of SWING's deck adds the line below, so M6 no longer
+  supplies the feedback current. 35.8 kohm is R2 at ff, low resistors
+  and 105 C, taken from the swing of M6's current.
+
+  ::
+
+      bassist 0 vout i={assist}*(v(vout)-v(xdut.inn))/35.8e3
+
+  It ran as ``signoff sim ASSIST.toml distortion --corner
+  ff_hot,ff_1v62_hot_low --at assist=0,1 -j 2`` on the extracted cells.
+  The same line in a copy of PROBE's deck ran as ``signoff sim
+  PROBE_ASSIST.toml distortion --schematic --corner
+  ff_hot,ff_1v62_hot_low --at assist=1 -j 2``. The current of M6 then swings by 1.35 uA at 100 kHz, against 14.9 uA. At
+  ff_hot the second harmonic on X falls from 1.21 to 0.08 mV, and HD2
+  at 100 kHz from -70.5 to -95.4 dBc. THD at 500 kHz is -80.6 dBc,
+  which bounds all else at that corner (first stage, buffer, M7 and
+  VBN). At ff_1v62_hot_low HD3 at 500 kHz goes only from -67.0 to
+  -70.4 dBc, because M6 is still in its knee at 1.4 V (39 mV above
+  VDsat), and HD2 rises to -69.4 dBc once the class A harmonic no
+  longer cancels the bend's.
+
+The figure at the hot 1.62 V corners is set by VDsat of M6 at 75 uA and
+105 C against 0.22 V of VSD. A wider M6 or a lower top of the swing
+would move it, and neither was tried.
 
 Not run
 -------
 
 - The distortion rows have no mismatch samples.
 - The 19 corners were run on the extracted cells only. The schematic ran
-  at ss_cold and ss_1v98_cold_high alone, for the diagnosis above.
+  at the eight corners of the operating-point runs above, for the
+  diagnosis.
+- The kit's res_high_po model has no voltage coefficient (it is
+  commented out), so R1 and R2 are linear in every figure here.
 - The low-power mode is not built, so it has no distortion figures.
