@@ -74,7 +74,15 @@ breakpoint at each corner, and ngspice lands on every corner in the
 coarse stretch as well. At tt, today's deck and the cut deck then gave
 equal figures (error_mv 0.58942 mV, and every sample equal), but the
 runs took 93 and 92 s of CPU against 18 s for today's deck with the
-fixture as it is. The fixture is unchanged here.
+fixture as it was.
+
+After this comparison the fixture's pulses got a top of 1 ps, and the
+function deck starts them at 14 us with the fine step (the cpu_load
+parameter start), so the coarse stretch has none. At tt the function
+bench then reads error_mv 0.58748 mV, the figure of the pulses through
+the whole run, and takes 40 s of CPU (``signoff sim signoff/driver.toml
+function --corner tt`` at commit 3a16e0f). The cut was judged on the
+steady load, and the pulses now lie only in its fine stretch.
 
 Floor and tolerances
 --------------------
