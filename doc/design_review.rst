@@ -72,7 +72,9 @@ signoff/driver.toml and signoff/crossings.toml.
      - medium
      - Four 0.5 V output steps from 0.25 V input steps (0.9, 1.4, 0.9,
        0.4, 0.9 V), final value from a long hold in the same run,
-       reltol 1e-5 and a 0.5 ns maximum step, worst of the four edges.
+       reltol 1e-5 and a 0.5 ns maximum step near each edge and over
+       each reference window (doc/time_step.rst), worst of the four
+       edges.
      - settling row and settling_fast stretch row
    * - 6
      - The model's Q goes as 1/Cc, and the MIM moves by about 11 % at the
@@ -178,8 +180,11 @@ beyond the specification were reviewed in the same way (cases 13 to
 signoff/driver.toml``, which now holds the 19 corners, and figures
 called schematic are from the trial runs of doc/failures.rst. Later
 reviews of the low-power mode, the distortion bench and the landing of
-the method's Cc added cases 23 to 32. Their parts are not built yet, and
-each stands in signoff/pending under the key that the table names.
+the method's Cc added cases 23 to 32. The low-power mode (cases 22 to
+26) is not built yet and stands in signoff/pending as low_power_mode.
+Figures of cases 27 to 32 are from the runs named in doc/time_step.rst
+and doc/distortion.rst, from ``make switch_op``, and from ``signoff sim
+signoff/driver.toml overload`` at the 19 corners on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -341,9 +346,15 @@ each stands in signoff/pending under the key that the table names.
      - CI on 2 cores would pass 40 minutes with the LP rows and the
        distortion runs at 19 corners.
      - high
-     - Not built yet (ci_cuts). The LP and distortion rows are to run at
-       eight and five corners in CI and at 19 as make targets.
-     - CI time in the closing note of each landing
+     - The function deck keeps its 1 ns step only from 14 us and the
+       settle deck its 0.5 ns step only near each edge and over each
+       reference window, which takes 45 and 66 % off their CPU time at
+       the 19 corners. The overload rows run at 19 corners, the
+       distortion rows at the five locked corners and at 19 from make
+       distortion. The LP rows are to run at eight corners in CI when
+       the mode is built.
+     - doc/time_step.rst, and the CI time in the closing note of each
+       landing
    * - 28
      - After an overload to the low rail at ss_cold the output takes
        1.11 us to return within 0.5 mV, because VBN reaches its diode
@@ -374,16 +385,22 @@ each stands in signoff/pending under the key that the table names.
      - medium
      - overload_recovery holds 1 us (at most one 1 MS/s sample lost) and
        the stretch row overload_recovery_fast 300 ns (the next sample
-       good). The stretch row is missed at 11 of the 19 corners, by the
+       good). The stretch row is missed at 10 of the 19 corners, by the
        return from the clip at VDD (497 ns at ss_hot).
      - overload_recovery and overload_recovery_fast at 19 corners
    * - 31
      - The 0.15 % check on the CI step cuts lies below what the decks
        resolve.
      - medium
-     - Not built yet (ci_cuts). The cuts are to be judged by absolute
-       tolerances above a measured floor.
-     - recorded comparison of the cut decks, when they are made
+     - The cuts were judged at the 19 corners against a floor measured
+       with today's decks at a slightly different fine step: 123 uV on
+       the function error, against a tolerance of 150 uV (the driver's
+       reltol of 1e-4 does not resolve 10 uV), and 0.06 ns on settling,
+       against 0.5 ns. The cuts moved the figures by at most 126 uV and
+       0.009 ns. The settle measure fails when its exit from the band or
+       a reference window lies in the coarse step.
+     - doc/time_step.rst, scripts/step_comparison.py, settle tests of
+       tests/test_measure_time.py
    * - 32
      - A distortion reader that treats ngspice's rows as uniform samples
        misreads the deck.

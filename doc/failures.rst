@@ -693,7 +693,7 @@ signoff/driver.toml powerdown --corner ss_cold).
 Overload recovery from the clip at VDD
 --------------------------------------
 
-The stretch row overload_recovery_fast (300 ns) is missed at 11 of the
+The stretch row overload_recovery_fast (300 ns) is missed at 10 of the
 19 corners, all by the return from the clip at VDD: 497 ns at ss_hot,
 476 ns at ff_1v62_hot_high and 324 ns at tt (signoff sim
 signoff/driver.toml overload at the 19 corners). With the output

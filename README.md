@@ -80,10 +80,14 @@ capacitance extraction of each drawn cell (build/signoff/NAME/netlists/),
 which signoff labels "configured". They are listed one by one, so that
 the loop bench can still break the loop between opamp and
 feedback_network. The whole IP's run extracts the top cell with its
-wiring and labels it "layout". The last three rows of the first table are our own, in
-signoff/driver.toml: the model's bandwidth, held to 8 MHz so that a slip
-in gm1/Cc fails a row judged on the model, and two datasheet bounds for
-power-down. The datasheet (doc/datasheet.rst) gives every figure with
+wiring and labels it "layout". The rows after noise are our own, in
+signoff/driver.toml: the model's bandwidth, held to 8 MHz so that a
+slip in gm1/Cc fails a row judged on the model, two datasheet bounds for
+power-down, the overload recovery within 1 us (at most one 1 MS/s
+sample lost) with a stretch row at 300 ns (the next sample good), and
+stretch rows on THD, HD2 and HD3 at 100 and 500 kHz at the five locked
+corners, bounded at -62 dBc, the ideal SNR of a 10-bit converter
+(doc/distortion.rst has all 19 corners). The datasheet (doc/datasheet.rst) gives every figure with
 its minimum, typical and maximum over the 19 corners, from the same
 runs.
 
@@ -108,7 +112,7 @@ starts from a supply ramp with PD high and releases it.
 
 | Block | File | Devices |
 |---|---|---|
-| bias_network | spice/bias_network.spice | 10 uA nfet_01v8 diode, mirrors to VBN and VBP (MB2 pfet_01v8 32/3), the buffer sinks' line VBS (MB7 nfet_01v8 1.15/5 at 2.5 uA), common-gate bias VCB (MB3 pfet_01v8 40/3, 12.5 uA) with a 100 kohm, 2.3 pF filter, power-down switches |
+| bias_network | spice/bias_network.spice | 10 uA nfet_01v8 diode, mirrors to VBN and VBP (MB2 pfet_01v8 32/3), the buffer sinks' line VBS (MB7 nfet_01v8 1.15/5 at 2.5 uA), common-gate bias VCB (MB3 pfet_01v8 40/3, 12.5 uA) with a 100 kohm, 2.3 pF filter, power-down switches (the one in the VBN line nfet_01v8_lvt 4/0.35) |
 | input_stage | spice/input_stage.spice | M1, M2 nfet_01v8_lvt 30/1.5, M3, M4 pfet_01v8_lvt 20/1.25, M5 tail 25 uA |
 | second_stage | spice/second_stage.spice | M6 pfet_01v8_lvt 187.5/1.5, M7 sink 60 uA |
 | current_buffer | spice/current_buffer.spice | M8, M11 pfet_01v8 96/3 (30 uA), M9, M12 nfet_01v8 24/1.2, M10, M13 nfet_01v8 10/5 on VBS (25 uA) |
@@ -120,9 +124,10 @@ With the method's equations (31) to (38), gm1/Cc sets the gain-bandwidth,
 gm6 over the capacitance at X sets the second stage's transition
 frequency wT6, and Cc sets Q at a given natural frequency. Cc is sized
 by the method at the corner of least bandwidth: the closed-loop Q of the
-model bench's fit is 0.66 at ss_hot, inside a window of 0.65 to 0.69
-there, and Q rises with the speed of the corner to 0.98 at
-ff_1v62_cold_low, which bounds the peaking. The method places the
+model bench's fit is 0.69 at ss_hot, inside a window of 0.65 to 0.69
+there, and Q rises with the speed of the corner to 1.02 at
+ff_1v62_cold_low, which bounds the peaking (the model bench's q in the
+driver run of the table above). The method places the
 current buffer's gm9/(Cc + Cgs9) at wT6 to cancel the third pole (its
 condition (24)). Here it falls short of wT6 (the model bench's
 pole_ratio), so the method's (34) and (35) alone put the bandwidth well
@@ -140,6 +145,13 @@ buffer sources refer to the input, and I10 stays above the Cc current of
 a rising step so that M9 keeps conducting. The buffer sinks M10 and M13
 have a gate line of their own (VBS) at half the VBN line's gm/Id, which
 lowers their drain current noise inside the headroom of Y.
+
+VBN reaches the reference diode MB0 through the power-down switch xmsn,
+the only switch in series with a bias line. It is a wide low-Vt device,
+445 uS at ss_cold against MB0's gm of 113 uS (`make switch_op`), so the
+charge that M7 puts on VBN after an overload leaves through the diode.
+With a standard 1/0.15 switch, which ran below threshold at 1.62 V and
+-40 C, the output took 1.11 us to recover from the low rail there.
 
 Every size carries its reason beside the device in the netlist. The
 design review's findings and the tests that cover them are in
@@ -240,6 +252,8 @@ exit code.
     make lef       # build/lef/mahogany_driver.lef from the top cell's GDS, with Magic
     make model     # the model's self-checking bench in Icarus
     make mismatch  # outside CI: 100 gain samples at ff_hot and ff_1v62_hot_low, 300 offset samples at tt
+    make distortion  # outside CI: the distortion bench at 19 corners, its table and doc/spectrum.png
+    make switch_op   # outside CI: gds of the VBN switch and gm of MB0 at the 1.62 V cold corners
     make table RUN="..."      # the results tables above, from the last driver and ip runs
     make datasheet RUN="..."  # the datasheet's tables and plots, from the last driver, core and ip runs
 
@@ -251,12 +265,17 @@ schematic and so in the drawn pair, which layout/core.py sizes from
 it), which must fail the model_bandwidth row. The benches are plain
 ngspice decks in bench/, and bench/fixture.spice holds the package model
 of VDD, the CPU's current pulses and the SAR sample switch. The
-measurement scripts bench/measure_time.py and bench/measure_frequency.py
-read what each deck writes and print its figures, and tests/ holds their
-tests. The power-down bench (bench/powerdown.spice) reads the VDD
-current with PD high from a transient and times the wake-up at every
-corner. Its time step is 0.5 ns only from just before PD falls until
-5 us after. The mismatch results are in doc/mismatch.rst.
+measurement scripts bench/measure_time.py, bench/measure_frequency.py
+and bench/measure_spectrum.py read what each deck writes and print its
+figures, and tests/ holds their tests. The power-down bench
+(bench/powerdown.spice) reads the VDD current with PD high from a
+transient and times the wake-up at every corner. The overload bench
+(bench/overload.spice) clips the output at each rail for 6 us and times
+the return to mid-scale. The distortion bench (bench/distortion.spice)
+drives a full-swing sine at 100 and 500 kHz, and its reader takes THD
+from one coherent window resampled on a uniform grid. The time-domain
+decks keep their fine time step only where their measures read the
+data (doc/time_step.rst). The mismatch results are in doc/mismatch.rst.
 
 CI must finish within 30 minutes on a 2-core machine. `.ci/run` on a
 clean clone with an empty HOME, pinned to two cores with `taskset -c
@@ -282,9 +301,8 @@ the symbol's test. signoff runs every bench at every corner of its
 configuration and judges each figure. Only a run that ends in SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which `make test` prints. It also lists the
-parts that are not built yet: the low-power mode, the overload and
-distortion benches, the VBN path of review case 28 and the time-step
-cuts of the CI decks. The three configurations ended in SIGNOFF PASS in
+part that is not built yet (the low-power mode) and the stretch row
+that is printed and missed (overload_recovery_fast). The three configurations ended in SIGNOFF PASS in
 the runs of the tables above. `make datasheet` also needs
 matplotlib, which it installs into a venv under build/ when python3
 lacks it (the Debian package python3-matplotlib serves only the system
