@@ -447,6 +447,10 @@ def overload_recoveries(table, path):
             )
         reference = average(time, vout, end - SETTLE_STRETCH, end)
         earlier = average(time, vout, end - REFERENCE_LEAD - SETTLE_STRETCH, end - REFERENCE_LEAD)
+        for stop_at in (end, end - REFERENCE_LEAD):
+            step = largest_step(time, stop_at - SETTLE_STRETCH, stop_at)
+            if step > SETTLE_STEP:
+                raise MeasureError(f"{path}: {step * 1e9:.3g} ns step in the window ending at {stop_at:.6g} s")
         if abs(reference - MID_SCALE) > MID_SCALE_TOLERANCE:
             raise MeasureError(f"{path}: output returns to {reference:.4g} V after the {clip} clip, not to mid-scale")
         if abs(reference - earlier) > REFERENCE_AGREEMENT:
@@ -455,13 +459,23 @@ def overload_recoveries(table, path):
                 f"{REFERENCE_LEAD * 1e6:.0f} us after the {clip} clip, so its reference is not settled"
             )
 
+        # A last exit from the band in the coarse stretch would be timed coarsely.
+        recovery = settling_time(time, vout, return_edge, end, reference)
+        if 0 < recovery < end - return_edge:
+            step = largest_step(time, return_edge + recovery, return_edge + recovery)
+            if step > SETTLE_STEP:
+                raise MeasureError(
+                    f"{path}: output leaves the band {recovery * 1e9:.0f} ns after the return from the {clip} "
+                    f"clip, where the data step is {step * 1e9:.3g} ns"
+                )
+
         recoveries[clip] = {
             "edge": return_edge,
             "end": end,
             "clipped": level,
             "reference": reference,
             "drift": reference - earlier,
-            "recovery": settling_time(time, vout, return_edge, end, reference),
+            "recovery": recovery,
         }
     return recoveries
 

@@ -648,6 +648,23 @@ class OverloadTest(Folder):
                 columns = overload_waveforms({"high": 50e-9, "low": 50e-9}, tails={clip: tail})
                 self.assert_fails(columns, f"after the {clip} clip, so its reference is not settled")
 
+    def test_exit_in_the_coarse_step_fails(self):
+        # 3 mV held until 2.4 us leaves the band where the deck steps by up to 500 ns.
+        def tail(since):
+            return 3e-3 if since < 2.4e-6 else 3e-3 * math.exp(-(since - 2.4e-6) / 20e-9)
+
+        for clip in ("high", "low"):
+            with self.subTest(clip=clip):
+                columns = overload_waveforms({"high": 20e-9, "low": 20e-9}, tails={clip: tail})
+                self.assert_fails(columns, "where the data step is")
+
+    def test_coarse_reference_window_fails(self):
+        columns = overload_waveforms({"high": 20e-9, "low": 20e-9})
+        keep = [index for index, now in enumerate(columns["time"])
+                if not OVERLOAD_STOP - 1.3e-6 < now < OVERLOAD_STOP or round(now / 500e-9, 6).is_integer()]
+        columns = {name: [values[index] for index in keep] for name, values in columns.items()}
+        self.assert_fails(columns, "ns step in the window ending at")
+
     def test_input_short_of_rail_fails(self):
         for clip, drive in (("high", 0.3), ("low", 1.5)):
             with self.subTest(clip=clip):
