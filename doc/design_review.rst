@@ -377,7 +377,8 @@ signoff/driver.toml overload`` at the 19 corners on the extracted cells.
        and holds each clip and each return 6 us, at a 0.5 ns step from
        each return edge through 2.1 us and over the last 1.3 us of each
        hold. The run fails unless the reference window agrees within
-       0.05 mV with the window 1 us earlier.
+       0.05 mV with the window 1 us earlier, and when the exit from the
+       band or a reference window lies in the coarse step.
      - overload_recovery row and the overload tests of
        tests/test_measure_time.py
    * - 30

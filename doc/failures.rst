@@ -713,3 +713,16 @@ the filter was kept. A larger filter capacitor lowers the kick but
 slows its decay and the wake-up. Keeping Y from collapsing during the
 clip would need a clamp at X or Y inside the opamp cell, which has not
 been tried.
+
+CPU load without pulses
+-----------------------
+
+The CPU load of bench/fixture.spice was written as pulse(0 8m 0.5n 1n
+1n 0 20n). ngspice takes a pulse width of 0 as none given and so as the
+length of the run, and the source stepped to 8 mA at 1.5 ns and stayed
+there. The function bench therefore loaded the VDD pin with a steady
+8 mA and no 50 MHz ripple. The width is now 1 ps, which gives the 2 ns
+triangles, and the function deck starts them at 14 us with its fine
+step, because pulses through the start-up took 87 s of CPU at tt against
+38 s. At tt the worst function error moved from 0.610 to 0.587 mV
+(signoff sim signoff/driver.toml function --corner tt).
