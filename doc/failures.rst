@@ -705,14 +705,25 @@ capacitance kicks VCB up by 36 mV. VCB then settles through the
 and VOUT follows at about 1/23 of the VCB error, 0.86 mV at 300 ns and
 0.47 mV at 500 ns. The 1 us row is met at every corner.
 
-We tried a shorter filter on the schematic at ss_hot (one attempt, on a
-copy). With 50 and 25 kohm in place of 100 kohm the return from the
-clip at VDD took 422 and 362 ns, but the return from the clip at VSS
-rose from 222 to 417 and 443 ns, so the worst return did not improve and
-the filter was kept. A larger filter capacitor lowers the kick but
-slows its decay and the wake-up. Keeping Y from collapsing during the
-clip would need a clamp at X or Y inside the opamp cell, which has not
-been tried.
+Two attempts ran on the schematic, on copies, and neither was taken:
+
+- A shorter filter, 50 and 25 kohm in place of 100 kohm (ss_hot). The
+  return from the clip at VDD took 422 and 362 ns, but the return from
+  the clip at VSS rose from 222 to 417 and 443 ns, so the worst return
+  did not improve.
+- A larger capacitor with the filter's time constant kept, so that the
+  same kick moves VCB less (overload bench at the 19 corners). With
+  50 kohm and twice the capacitor the worst return was 293 ns
+  (ff_1v98_hot_high), too close to 300 ns to hold on the extracted
+  cells. With 25 kohm and four times the capacitor it was 249 ns
+  (ff_hot), and the wake-up at ss_hot rose from 2.04 to 2.72 us. That
+  capacitor is 1200 um2 of gate in place of 300 um2. It does not fit
+  the capacitor column of bias_network, and the wider cell would not
+  fit the notch beside Cc in the top cell, so it would take a new
+  placement of the whole IP.
+
+Keeping Y from collapsing during the clip would need a clamp at X or Y
+inside the opamp cell, which has not been tried.
 
 CPU load without pulses
 -----------------------
