@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import measure_spectrum  # noqa: E402
+from datasheet import simple_table  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 CONFIGURATION = (ROOT / "signoff" / "driver.limits.toml", ROOT / "signoff" / "driver.toml")
@@ -46,18 +47,13 @@ def worst(figures, name):
     return max(figures, key=lambda corner: figures[corner][name])
 
 
-def table(figures):
+def table(figures, source):
     head = ["Corner"] + [f"{figure.upper() if figure != 'floor' else 'Floor'} {tone}"
                          for tone in measure_spectrum.TONES for figure in FIGURES]
     rows = [[corner] + [f"{values[f'{figure}_{tone}_db']:.1f}" for tone in measure_spectrum.TONES
                         for figure in FIGURES]
             for corner, values in figures.items()]
-    widths = [max(len(line[column]) for line in [head] + rows) for column in range(len(head))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(head, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    lines.append(rule)
-    return "\n".join(lines) + "\n"
+    return simple_table(head, rows, source, generator="scripts/distortion_table.py") + "\n"
 
 
 def main(argv=None):
@@ -78,7 +74,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    sys.stdout.write(table(figures))
+    sys.stdout.write(table(figures, f"the distortion runs in {args.folder}"))
     for tone in measure_spectrum.TONES:
         corner = worst(figures, f"thd_{tone}_db")
         frequency = measure_spectrum.TONES[tone] / 1e3

@@ -44,7 +44,7 @@ class TableTest(unittest.TestCase):
             self.assertEqual(distortion_table.worst(figures, "thd_500k_db"), worst)
 
             # THD and HD3 at 500 kHz are the sixth and eighth columns
-            lines = distortion_table.table(figures).splitlines()
+            lines = distortion_table.table(figures, "a test").splitlines()
             cells = next(line.split() for line in lines if line.startswith(worst))
             self.assertEqual((cells[5], cells[7]), ("-60.0", "-60.0"))
 
