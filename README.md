@@ -287,8 +287,10 @@ data (doc/time_step.rst). The mismatch results are in doc/mismatch.rst.
 
 CI must finish within 30 minutes on a 2-core machine. `.ci/run` on a
 clean clone with an empty HOME, pinned to two cores with `taskset -c
-0,1`, took 10 min 20 s and 18 CPU-minutes (commit aa9210d). The driver
-run's benches took 487 s of it and its two faults 94 s.
+0,1`, took 14 min 06 s and 26 CPU-minutes (commit 522d4fa). The driver
+run's benches took 695 s of it and its two faults 100 s. The function
+bench is the largest part, because the CPU's 50 MHz pulses on the VDD
+pin must be resolved through its 10 us of sampling.
 
 The model bench is a command, model/characterise.py. At each corner it
 simulates the same netlists as the other benches, reads the operating
