@@ -3,7 +3,6 @@ import random
 import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure_spectrum  # noqa: E402
+from test_measure_time import Folder as TableFolder  # noqa: E402
 from test_measure_time import write_table  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
@@ -67,14 +67,7 @@ def write_distortion(folder, runs=None):
         write_table(folder, f"distortion_{tone}", columns)
 
 
-class Folder(unittest.TestCase):
-    def setUp(self):
-        self.scratch = tempfile.TemporaryDirectory()
-        self.folder = self.scratch.name
-
-    def tearDown(self):
-        self.scratch.cleanup()
-
+class Folder(TableFolder):
     def measure(self, **runs):
         write_distortion(self.folder, runs)
         return measure_spectrum.distortion(self.folder)
