@@ -153,6 +153,13 @@ def input_edges(time, vin):
     return edges
 
 
+def counted_edges(time, vin, count, path):
+    edges = input_edges(time, vin)
+    if len(edges) != count:
+        raise MeasureError(f"{path}: {len(edges)} input edges, expected {count}")
+    return edges
+
+
 def settling_time(time, vout, edge, end, final):
     """From the edge to the last exit from the band, or the whole hold if it never enters."""
     first = bisect.bisect_right(time, edge)
@@ -186,9 +193,7 @@ def settle(folder):
     vout = column(table, "v(vout)", path)
     check_time(time, path)
 
-    edges = input_edges(time, vin)
-    if len(edges) != SETTLE_EDGES:
-        raise MeasureError(f"{path}: {len(edges)} input edges, expected {SETTLE_EDGES}")
+    edges = counted_edges(time, vin, SETTLE_EDGES, path)
 
     # Each hold ends a guard time before the next edge, the last one at the end of the data.
     ends = [edge - SETTLE_GUARD for edge, _, _ in edges] + [time[-1]]
@@ -393,9 +398,7 @@ def overload_recoveries(table, path):
     vout = column(table, "v(vout)", path)
     check_time(time, path)
 
-    edges = input_edges(time, vin)
-    if len(edges) != OVERLOAD_EDGES:
-        raise MeasureError(f"{path}: {len(edges)} input edges, expected {OVERLOAD_EDGES}")
+    edges = counted_edges(time, vin, OVERLOAD_EDGES, path)
     if abs(edges[0][1] - MID_SCALE) > MID_SCALE_TOLERANCE:
         raise MeasureError(f"{path}: input starts at {edges[0][1]:.4g} V, not at mid-scale")
 

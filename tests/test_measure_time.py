@@ -38,6 +38,15 @@ def ramp(time, start, duration, before, after):
     return before + (after - before) * (time - start) / duration
 
 
+def run_measure(*arguments):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "bench" / "measure_time.py"), *arguments],
+        capture_output=True,
+        text=True,
+        cwd=ROOT,
+    )
+
+
 class Folder(unittest.TestCase):
     def setUp(self):
         self.scratch = tempfile.TemporaryDirectory()
@@ -45,6 +54,12 @@ class Folder(unittest.TestCase):
 
     def tearDown(self):
         self.scratch.cleanup()
+
+    def assert_script_fails(self, measure, where):
+        result = run_measure(measure, self.folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn(where, result.stderr)
 
 
 # SETTLING
@@ -525,15 +540,7 @@ class PowerdownTest(Folder):
     def test_garbled_table_exits_nonzero(self):
         write_table(self.folder, "powerdown_1v4", wake_waveforms(0.65, 1e-9, 250e-9))
         shutil.copy(ROOT / "tests" / "cases" / "powerdown_garbled.txt", Path(self.folder) / "powerdown_0v4.txt")
-        result = subprocess.run(
-            [sys.executable, str(ROOT / "bench" / "measure_time.py"), "powerdown", self.folder],
-            capture_output=True,
-            text=True,
-            cwd=ROOT,
-        )
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(result.stdout, "")
-        self.assertIn("powerdown_0v4.txt:4:", result.stderr)
+        self.assert_script_fails("powerdown", "powerdown_0v4.txt:4:")
 
 
 # OVERLOAD RECOVERY
@@ -709,27 +716,14 @@ class OverloadTest(Folder):
         shutil.copy(ROOT / "tests" / "cases" / "overload_garbled.txt", Path(self.folder) / "overload.txt")
         with self.assertRaises(MeasureError):
             measure_time.overload(self.folder)
-        result = subprocess.run(
-            [sys.executable, str(ROOT / "bench" / "measure_time.py"), "overload", self.folder],
-            capture_output=True,
-            text=True,
-            cwd=ROOT,
-        )
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(result.stdout, "")
-        self.assertIn("overload.txt:4:", result.stderr)
+        self.assert_script_fails("overload", "overload.txt:4:")
 
 
 # COMMAND LINE
 
 class CommandTest(Folder):
     def run_script(self, *arguments):
-        return subprocess.run(
-            [sys.executable, str(ROOT / "bench" / "measure_time.py"), *arguments],
-            capture_output=True,
-            text=True,
-            cwd=ROOT,
-        )
+        return run_measure(*arguments)
 
     def test_prints_figures(self):
         write_table(self.folder, "gain", {"v-sweep": [0.65, 1.15], "v(vin_pin)": [0.65, 1.15], "v(vout)": [1.4, 0.4]})
