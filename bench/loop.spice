@@ -3,11 +3,18 @@
 .include ../spice/mahogany_driver.spice
 .include fixture.spice
 
+* MODE
+* LP low is full power. The LP rows of signoff/driver.toml run the deck
+* again at lp = 1.
+.param lp = 0
+
 * SUPPLY AND BIAS
 vboard vdd_board 0 {vdd}
 xpackage vdd_board vdd_pin 0 package
 ibias vdd_board ibias_pin 10u
 vpd pd 0 0
+vlp lp_source 0 {lp*vdd}
+xsourcelp lp_source lp source_50
 
 * INPUTS
 vin vin_source 0 0.9
@@ -18,8 +25,8 @@ xsourceref vref_source vref_pin source_50
 * AMPLIFIER
 * The cells of mahogany_driver, placed one by one so that the loop can
 * be broken at the inverting input.
-xbias vdd_pin 0 ibias_pin pd pdb vbn vbp vcb vbs bias_network
-xamp vdd_pin 0 vref_pin inn_amp vout y vbn vbp vcb pdb vbs opamp
+xbias vdd_pin 0 ibias_pin pd lp pdb vbn vbp vcb vbs vbl bias_network
+xamp vdd_pin 0 vref_pin inn_amp vout y vbn vbp vcb pdb vbs vbl opamp
 xfeedback vin_pin inn_fb vout y 0 feedback_network
 cload vout 0 2p
 

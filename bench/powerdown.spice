@@ -3,6 +3,11 @@
 .include ../spice/mahogany_driver.spice
 .include fixture.spice
 
+* MODE
+* LP low is full power. The LP rows of signoff/driver.toml run the deck
+* again at lp = 1.
+.param lp = 0
+
 * SUPPLY AND BIAS
 * The board supply ramps up with the driver powered down. The bias
 * current passes through its own ammeter, and the VDD pin current is read
@@ -22,6 +27,9 @@ ibias bias_feed ibias_pin 10u
 * figure errs high.
 vpd pd_source 0 pwl(0 0 1u {vdd} 20u {vdd} 20.001u 0)
 xsourcepd pd_source pd source_50
+* LP follows the board supply up, as from the same logic.
+vlp lp_source 0 pwl(0 0 1u {lp*vdd})
+xsourcelp lp_source lp source_50
 
 * INPUTS
 vin vin_source 0 0.9
@@ -29,7 +37,7 @@ xsourcein vin_source vin_pin source_50
 vref vref_source 0 0.9
 xsourceref vref_source vref_pin source_50
 
-xdut vdd_die 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
+xdut vdd_die 0 vin_pin vref_pin vout ibias_pin pd lp mahogany_driver
 cload vout 0 2p
 
 * The 0.5 mV band is under 0.1 % of the 0.75 V that the output moves on

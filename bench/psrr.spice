@@ -3,6 +3,11 @@
 .include ../spice/mahogany_driver.spice
 .include fixture.spice
 
+* MODE
+* LP low is full power. The LP rows of signoff/driver.toml run the deck
+* again at lp = 1.
+.param lp = 0
+
 * SUPPLY AND BIAS
 * The ripple enters on the board side, so the package and the CPU's
 * decoupling shape what reaches the pin.
@@ -10,6 +15,8 @@ vboard vdd_board 0 dc {vdd} ac 1
 xpackage vdd_board vdd_pin 0 package
 ibias vdd_board ibias_pin 10u
 vpd pd 0 0
+vlp lp_source 0 {lp*vdd}
+xsourcelp lp_source lp source_50
 
 * INPUTS
 vin vin_source 0 0.9
@@ -17,7 +24,7 @@ xsourcein vin_source vin_pin source_50
 vref vref_source 0 0.9
 xsourceref vref_source vref_pin source_50
 
-xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd mahogany_driver
+xdut vdd_pin 0 vin_pin vref_pin vout ibias_pin pd lp mahogany_driver
 cload vout 0 2p
 
 * OUTPUT LEVELS

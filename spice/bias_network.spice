@@ -1,8 +1,17 @@
-.subckt bias_network VDD VSS IBIAS PD PDB VBN VBP VCB VBS
+.subckt bias_network VDD VSS IBIAS PD LP PDB VBN VBP VCB VBS VBL
 
 * REFERENCE DIODE
 * Stays on in power-down, so the IBIAS pin keeps a defined voltage
 xmb0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA, one bias unit
+
+* LOW-POWER REFERENCE
+* A second diode equal to MB0, gate on IBIAS, with its switch in the
+* drain: with LP high the 10 uA from IBIAS splits between the two, so
+* VBN and every mirrored current halve. With LP low it carries nothing,
+* and the switch's drop never enters the mirror ratio. The switch is low
+* Vt like xmsn, since its source sits near 0.75 V.
+xmb0l IBL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5 uA with LP high, equal to MB0
+xmsl IBIAS LP IBL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS BIAS LINE
 * VBN reaches the diode only through xmsn, the one switch in series with a
@@ -51,6 +60,17 @@ xmb5 YB VCBG VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=5 nf=1 ad=0.493 as=0.493 pd
 xrcb VCBG VCB VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, pole near 700 kHz
 xccb VSS VCB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.3 pF of gate, inverted at every corner
 xmdc VCB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LOW-POWER SECTIONS' LINE
+* VBL gates the low-power sections of M7 and M5: VBN through xmsb with LP
+* high, VSS through xmdb with LP low, so with LP low they carry nothing.
+* xmsb carries no current, so a small low-Vt switch charges the sections'
+* gates (about 0.3 pF) in a few ns. PD overrides LP: it pulls VBN, and
+* with it VBL, to VSS.
+xmsb VBN LP VBL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdb VBL LPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpl LPB LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnl LPB LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * POWER-DOWN INVERTER
 xmpi PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

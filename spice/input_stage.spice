@@ -1,4 +1,4 @@
-.subckt input_stage VDD VSS INP INN X D VBN
+.subckt input_stage VDD VSS INP INN X D VBN VBL
 
 * PAIR
 * M1 and M2 set GBW = gm1/Cc, 34.0 MHz at typical (the model bench's
@@ -24,5 +24,12 @@ xm4 X D VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.25 nf=4 ad=2.9 as=4.35 pd=2
 
 * TAIL
 xm5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 25 uA, 2.5 bias units
+* With LP high the loop's crossover fell with gm1 to 0.57 of full power,
+* and the phase margin rose to 75 deg, so the closed-loop bandwidth fell
+* to 6.1 MHz at ss_hot on the schematic, close to the 6 MHz of the
+* low-power row before extraction. Half a finger of M5's unit on VBL adds
+* 1.56 uA to the half tail (0.56 of full power): 7.0 MHz at ss_hot, and
+* 97.6 uA at typical against 100.
+xm5l TAIL VBL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1.56 uA with LP high, off with LP low
 
 .ends input_stage
