@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 4
 
-.PHONY: sim test unit layout lef model signoff pending table plots datasheet mismatch switch_op distortion clean
+.PHONY: sim test unit layout lef model signoff pending table plots datasheet mismatch switch_op distortion lowpower clean
 
 sim: layout
 	signoff sim signoff/driver.toml function --corner tt
@@ -90,16 +90,27 @@ switch_op:
 	signoff sim bench/diagnostics.toml switch_op --schematic -j $(JOBS) --out build/switch_op \
 		--corner ss_cold,ss_1v62_cold_low,ff_1v62_cold_low,ff_1v62_cold_high
 
-# outside CI: the distortion bench at all 19 corners, its table, and the
-# output spectrum at the worst corner at 500 kHz
+# outside CI: the distortion bench at all 19 corners in both modes, its tables, and the
+# output spectrum at the worst corner at 500 kHz with LP low
 distortion: layout
 	signoff sim signoff/driver.toml distortion --corner $$($(PYTHON) scripts/distortion_table.py --corners) \
 		-j $(JOBS) --out build/distortion
 	$(PYTHON) scripts/distortion_table.py build/distortion/spec/distortion
+	$(PYTHON) scripts/distortion_table.py build/distortion/spec/distortion --low-power
 	@$(PLOT_PYTHON); \
 	run="make distortion at commit $$(git rev-parse --short HEAD)"; \
 	echo "$$python scripts/datasheet_plots.py build/distortion/spec --plot spectrum --run \"$$run\""; \
 	$$python scripts/datasheet_plots.py build/distortion/spec --plot spectrum --run "$$run"
+
+# outside CI: the low-power rows at all 19 corners, extracted, and their tables
+LOWPOWER_BENCHES = gain ac psrr loop settle supply noise function overload model
+lowpower: layout
+	corners=$$($(PYTHON) scripts/distortion_table.py --corners) && \
+	signoff sim signoff/driver.toml $(LOWPOWER_BENCHES) --corner $$corners --at lp=1 -j $(JOBS) \
+		--out build/lowpower/modes && \
+	signoff sim signoff/driver.toml modechange --corner $$corners -j $(JOBS) --out build/lowpower/change
+	$(PYTHON) scripts/lowpower_table.py build/lowpower/modes/spec/values.csv build/lowpower/change/spec/values.csv \
+		--run "make lowpower at commit $$(git rev-parse --short HEAD)" --document doc/low_power.rst
 
 clean:
 	rm -rf build

@@ -57,6 +57,39 @@ FIGURES = (
     ("Model against transistors, -3 dB bandwidth", "model", "bw_error_pct", "%", MODEL, (None, 10, False)),
     ("Closed-loop Q of the model's fit, 0.9 V out", "model", "q", "", MODEL, NONE),
 )
+# LP high: the same decks at lp = 1, at the eight corners of the low-power rows
+FIGURES_LP = (
+    ("Closed-loop gain (10 mismatch samples a corner)", "gain", "gain", "V/V", EXTRACTED, (-2.02, -1.98, True)),
+    ("-3 dB bandwidth (worst output level)", "ac", "bw_mhz", "MHz", EXTRACTED, (6, None, True)),
+    ("Peaking", "ac", "peaking_db", "dB", EXTRACTED, (None, 1, True)),
+    ("Phase margin", "loop", "phase_margin_deg", "deg", EXTRACTED, (45, None, True)),
+    ("Gain margin", "loop", "gain_margin_db", "dB", EXTRACTED, (10, None, True)),
+    ("Loop gain B·A0 (least output level)", "loop", "loop_gain", "V/V", EXTRACTED, NONE),
+    ("Settling to 0.1 %, worst of four 0.5 V edges", "settle", "settling_ns", "ns", EXTRACTED, (None, 600, True)),
+    ("Slew rate, rising", "model", "slew_rise_v_us", "V/us", MODEL, NONE),
+    ("Slew rate, falling", "model", "slew_fall_v_us", "V/us", MODEL, NONE),
+    ("Supply rejection at 1 MHz", "psrr", "psrr_db", "dB", EXTRACTED, (30, None, True)),
+    ("Output noise, 1 Hz to 10 MHz (.noise estimate)", "noise", "noise_uvrms", "uVrms", EXTRACTED, (None, 350, True)),
+    ("Supply current, on (VDD and IBIAS)", "supply", "idd_ua", "uA", EXTRACTED, (None, 100, True)),
+    ("Sampled error at 500 kS/s, 600 ns tracking", "function", "error_mv", "mV", EXTRACTED, (None, 10, True)),
+    ("Overload recovery to 0.5 mV, from the clip at VDD", "overload", "recovery_high_clip_ns", "ns", EXTRACTED,
+     (None, 1000, True)),
+    ("Overload recovery to 0.5 mV, from the clip at VSS", "overload", "recovery_low_clip_ns", "ns", EXTRACTED,
+     (None, 1000, True)),
+    ("THD (harmonics 2 to 9), 100 kHz", "distortion", "thd_100k_db", "dBc", EXTRACTED, (None, -62, True)),
+    ("HD2, 100 kHz", "distortion", "hd2_100k_db", "dBc", EXTRACTED, (None, -62, True)),
+    ("HD3, 100 kHz", "distortion", "hd3_100k_db", "dBc", EXTRACTED, (None, -62, True)),
+    ("THD (harmonics 2 to 9), 500 kHz", "distortion", "thd_500k_db", "dBc", EXTRACTED, (None, -62, True)),
+    ("HD2, 500 kHz", "distortion", "hd2_500k_db", "dBc", EXTRACTED, (None, -62, True)),
+    ("HD3, 500 kHz", "distortion", "hd3_500k_db", "dBc", EXTRACTED, (None, -62, True)),
+    ("Model against transistors, -3 dB bandwidth", "model", "bw_error_pct", "%", MODEL, (None, 10, True)),
+    ("Closed-loop Q of the model's fit, 0.9 V out", "model", "q", "", MODEL, NONE),
+)
+# the mode change toggles LP within one run, so its runs carry no mode
+FIGURES_MODE_CHANGE = (
+    ("Recovery to 0.5 mV after an LP edge", "modechange", "recovery_ns", "ns", EXTRACTED, (None, 5000, True)),
+    ("Largest output excursion after an LP edge", "modechange", "excursion_mv", "mV", EXTRACTED, NONE),
+)
 # the rows of the locked limits that are judged on the whole drawn IP
 WHOLE_IP = "whole IP"
 FIGURES_IP = (
@@ -66,12 +99,14 @@ FIGURES_IP = (
 )
 LEAF_CELLS = ("bias_network", "opamp", "feedback_network")
 TOP_CELL = "mahogany_driver"
+LP_BEGIN = ".. BEGIN GENERATED LOW-POWER TABLE"
+LP_END = ".. END GENERATED LOW-POWER TABLE"
 PINS_BEGIN = ".. BEGIN GENERATED PINS"
 PINS_END = ".. END GENERATED PINS"
 
 # figures whose least and largest values are printed with their corners
 WITH_CORNERS = ("q",)
-SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
+RUN = re.compile(r"^(?P<corner>\w+?)(?P<low_power>_lp_1)?(?:_sample_\d+)?$")
 
 
 class DatasheetError(Exception):
@@ -104,13 +139,22 @@ def printed(folder):
     return values
 
 
-def collect(spec, bench, figure):
-    """Values of one figure by corner, over every run folder of the bench."""
+def collect(spec, bench, figure, low_power=False):
+    """Values of one figure by corner, over the run folders of the bench in one mode.
+
+    A run with LP high is named CORNER_lp_1, and a mismatch sample adds
+    _sample_N.
+    """
     by_corner = {}
     folder = spec / bench
     runs = sorted(folder.iterdir()) if folder.is_dir() else []
     for run in runs:
         if not run.is_dir():
+            continue
+        match = RUN.match(run.name)
+        if not match:
+            raise DatasheetError(f"{run}: not a run folder name (CORNER, then _lp_1 and _sample_N if any)")
+        if bool(match["low_power"]) != low_power:
             continue
         values = printed(run)
         name = "gain" if figure == "gain_error_pct" else figure
@@ -119,11 +163,9 @@ def collect(spec, bench, figure):
         value = values[name]
         if figure == "gain_error_pct":
             value = (abs(value) - 2) / 2 * 100
-        match = SAMPLE.match(run.name)
-        corner = match[1] if match else run.name
-        by_corner.setdefault(corner, []).append(value)
+        by_corner.setdefault(match["corner"], []).append(value)
     if not by_corner:
-        raise DatasheetError(f"no run of bench {bench} in {spec}")
+        raise DatasheetError(f"no run of bench {bench} {'with LP high ' if low_power else ''}in {spec}")
     return by_corner
 
 
@@ -205,10 +247,10 @@ def extremes(figure, least, most):
     return low, high
 
 
-def figure_lines(spec, figures):
+def figure_lines(spec, figures, low_power=False):
     lines = []
     for label, bench, figure, unit, netlist, limit in figures:
-        least, typical, most, corners = summary(collect(spec, bench, figure))
+        least, typical, most, corners = summary(collect(spec, bench, figure, low_power))
         low, high = extremes(figure, least, most)
         lines.append((label, low, number(typical), high, unit, netlist,
                       f"{corners} corners" if corners > 1 else least[1], limit_text(limit),
@@ -231,6 +273,10 @@ def table(spec, values_csv, core_report, ip_spec, ip_report):
             result = "met" if checks[check] == "pass" else "unmet, see signoff/pending"
             lines.append((f"{check.upper()} of {name}", "", checks[check], "", "", "layout", "", "clean", result))
     return lines
+
+
+def table_lp(spec):
+    return figure_lines(spec, FIGURES_LP, low_power=True) + figure_lines(spec, FIGURES_MODE_CHANGE)
 
 
 # PINS
@@ -327,13 +373,17 @@ def main(argv=None):
                 raise DatasheetError(f"{folder}: no such folder")
         generated = render(table(args.spec, args.spec / "values.csv", args.core, args.ip / "spec",
                                  args.ip / "report.json"), args.run)
+        generated_lp = render(table_lp(args.spec), args.run)
         pins = render_pins(lef_pins(args.lef), args.lef.relative_to(ROOT) if args.lef.is_relative_to(ROOT)
                            else args.lef)
         if args.document:
             splice(args.document, generated)
+            splice(args.document, generated_lp, LP_BEGIN, LP_END)
             splice(args.document, pins, PINS_BEGIN, PINS_END)
         else:
             print(generated)
+            print()
+            print(generated_lp)
             print()
             print(pins)
     except DatasheetError as error:

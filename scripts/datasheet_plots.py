@@ -13,6 +13,7 @@ import measure_time  # noqa: E402
 from waveform import MeasureError, column, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+LOW_POWER = "_lp_1"  # run folder suffix of the runs with LP high, which the plots leave out
 BENCHES = ("ac", "loop", "settle", "function", "overload")
 LEVEL = "0v9"  # output level of the ac and loop curves
 FUNCTION_CORNER = "tt"
@@ -145,11 +146,12 @@ def overload_curve(folder):
 # OUTPUT SPECTRUM
 
 def distortion_corners(spec):
-    """The five corners, then any other corner that the distortion bench ran at."""
+    """The five corners, then any other corner that the distortion bench ran at with LP low."""
     for corner in CORNERS:
         corner_folder(spec, "distortion", corner)
     others = sorted(name for name in os.listdir(os.path.join(spec, "distortion"))
-                    if name not in CORNERS and os.path.isdir(os.path.join(spec, "distortion", name)))
+                    if name not in CORNERS and not name.endswith(LOW_POWER)
+                    and os.path.isdir(os.path.join(spec, "distortion", name)))
     return list(CORNERS) + others
 
 

@@ -14,6 +14,7 @@ from waveform import MeasureError  # noqa: E402
 
 CONFIGURATION = (ROOT / "signoff" / "driver.limits.toml", ROOT / "signoff" / "driver.toml")
 FIGURES = ("thd", "hd2", "hd3", "floor")
+LOW_POWER = "_lp_1"  # run folder suffix of the runs with LP high
 
 
 def corners(paths=CONFIGURATION):
@@ -31,11 +32,11 @@ def corners(paths=CONFIGURATION):
     return names
 
 
-def measure(folder, names):
-    """Figures of every corner, read again from its tables; a missing corner fails."""
+def measure(folder, names, low_power=False):
+    """Figures of every corner in one mode, read again from its tables; a missing corner fails."""
     figures = {}
     for name in names:
-        corner_folder = os.path.join(folder, name)
+        corner_folder = os.path.join(folder, name + (LOW_POWER if low_power else ""))
         if not os.path.isdir(corner_folder):
             raise MeasureError(f"{corner_folder}: no such corner folder")
         figures[name] = measure_spectrum.distortion(corner_folder)
@@ -61,6 +62,7 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", metavar="BENCH_FOLDER",
                         help="folder of CORNER/ folders, such as build/distortion/spec/distortion")
     parser.add_argument("--corners", action="store_true", help="print the configuration's corners, comma-separated")
+    parser.add_argument("--low-power", action="store_true", help="the runs with LP high")
     args = parser.parse_args(argv)
     try:
         names = corners()
@@ -69,16 +71,17 @@ def main(argv=None):
             return 0
         if not args.folder:
             parser.error("give the bench folder")
-        figures = measure(args.folder, names)
+        figures = measure(args.folder, names, args.low_power)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    sys.stdout.write(table(figures, f"the distortion runs in {args.folder}"))
+    mode = "with LP high " if args.low_power else ""
+    sys.stdout.write(table(figures, f"the distortion runs {mode}in {args.folder}"))
     for tone in measure_spectrum.TONES:
         corner = worst(figures, f"thd_{tone}_db")
         frequency = measure_spectrum.TONES[tone] / 1e3
-        print(f"worst THD at {frequency:g} kHz: {figures[corner][f'thd_{tone}_db']:.2f} dBc at {corner}")
+        print(f"worst THD {mode}at {frequency:g} kHz: {figures[corner][f'thd_{tone}_db']:.2f} dBc at {corner}")
     return 0
 
 

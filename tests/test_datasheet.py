@@ -49,6 +49,31 @@ class Collect(unittest.TestCase):
         self.assertAlmostEqual(errors[0], -0.5)
         self.assertAlmostEqual(errors[1], -1.5)
 
+    def test_modes_are_kept_apart(self):
+        for low, full in ((5.0, 12.0), (12.0, 5.0)):
+            spec = Path(tempfile.mkdtemp()) / "spec"
+            run(spec, "ac", "ss_hot", f"bw_mhz = {full}\n")
+            run(spec, "ac", "ss_hot_lp_1", f"bw_mhz = {low}\n")
+            run(spec, "ac", "ff_1v62_hot_high_lp_1", "bw_mhz = 7.5\n")
+            self.assertEqual(datasheet.collect(spec, "ac", "bw_mhz"), {"ss_hot": [full]})
+            self.assertEqual(datasheet.collect(spec, "ac", "bw_mhz", low_power=True),
+                             {"ss_hot": [low], "ff_1v62_hot_high": [7.5]})
+
+    def test_samples_with_lp_high_count_for_their_corner(self):
+        run(self.spec, "gain", "tt_lp_1_sample_1", "gain = -1.99\n")
+        run(self.spec, "gain", "tt_lp_1_sample_2", "gain = -1.985\n")
+        run(self.spec, "gain", "tt_sample_1", "gain = -1.995\n")
+        self.assertEqual(datasheet.collect(self.spec, "gain", "gain", low_power=True), {"tt": [-1.99, -1.985]})
+        self.assertEqual(datasheet.collect(self.spec, "gain", "gain"), {"tt": [-1.995]})
+
+    def test_a_mode_without_runs_or_a_strange_folder_fails(self):
+        run(self.spec, "ac", "tt", "bw_mhz = 12\n")
+        with self.assertRaises(DatasheetError):
+            datasheet.collect(self.spec, "ac", "bw_mhz", low_power=True)
+        run(self.spec, "ac", "tt lp=1", "bw_mhz = 6\n")
+        with self.assertRaises(DatasheetError):
+            datasheet.collect(self.spec, "ac", "bw_mhz")
+
     def test_command_and_run_logs_are_read(self):
         run(self.spec, "model", "tt", "bw_model_mhz = 12.8\n", log="command.log")
         self.assertEqual(datasheet.collect(self.spec, "model", "bw_model_mhz"), {"tt": [12.8]})

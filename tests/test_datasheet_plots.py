@@ -217,6 +217,12 @@ class SpectrumTest(unittest.TestCase):
             self.write_corner(better, -90)
             self.assertEqual(self.spectrum()["corner"], worse)
 
+    def test_runs_with_lp_high_are_left_out(self):
+        self.write_corner("ss_hot_lp_1", -50)
+        spectrum = self.spectrum()
+        self.assertEqual(spectrum["corner"], "ss_cold")
+        self.assertNotIn("ss_hot_lp_1", spectrum["thd"])
+
     def test_locked_corner_missing_fails(self):
         shutil.rmtree(Path(self.spec, "distortion", "ff_cold"))
         with self.assertRaises(MeasureError) as caught:

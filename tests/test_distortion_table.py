@@ -22,9 +22,9 @@ class TableTest(unittest.TestCase):
         self.folder = tempfile.mkdtemp(prefix="distortion_table_")
         self.addCleanup(shutil.rmtree, self.folder)
 
-    def write(self, levels):
+    def write(self, levels, suffix=""):
         for corner, level in levels.items():
-            folder = Path(self.folder, corner)
+            folder = Path(self.folder, corner + suffix)
             folder.mkdir(exist_ok=True)
             write_distortion(folder, {"500k": record("500k", harmonics={3: level})})
 
@@ -47,6 +47,19 @@ class TableTest(unittest.TestCase):
             lines = distortion_table.table(figures, "a test").splitlines()
             cells = next(line.split() for line in lines if line.startswith(worst))
             self.assertEqual((cells[5], cells[7]), ("-60.0", "-60.0"))
+
+    def test_modes_are_read_apart(self):
+        self.write({"tt": -80, "ss_cold": -80, "tt_low": -80})
+        self.write({"tt": -65, "ss_cold": -75, "tt_low": -70}, suffix="_lp_1")
+        figures = distortion_table.measure(self.folder, CORNERS, low_power=True)
+        self.assertAlmostEqual(figures["tt"]["hd3_500k_db"], -65, delta=0.1)
+        self.assertEqual(distortion_table.worst(figures, "thd_500k_db"), "tt")
+        full = distortion_table.measure(self.folder, CORNERS)
+        self.assertAlmostEqual(full["tt"]["hd3_500k_db"], -80, delta=0.1)
+
+        shutil.rmtree(Path(self.folder, "tt_low_lp_1"))
+        with self.assertRaises(MeasureError):
+            distortion_table.measure(self.folder, CORNERS, low_power=True)
 
     def test_missing_corner_fails(self):
         self.write({"tt": -80, "ss_cold": -70})

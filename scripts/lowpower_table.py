@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from datasheet import DatasheetError, simple_table, splice  # noqa: E402
+from results_table import TableError, corner_of, limit_text, margin, read_specification  # noqa: E402
+
+CONFIGURATION = (ROOT / "signoff" / "driver.limits.toml", ROOT / "signoff" / "driver.toml")
+SUFFIX = "_lp"
+OWN_MODE_ROWS = ("mode_change",)  # toggles LP within its own run
+BEGIN = ".. BEGIN GENERATED LOW-POWER TABLES"
+END = ".. END GENERATED LOW-POWER TABLES"
+
+
+def low_power_rows(rows):
+    return {name: row for name, row in rows.items() if name.endswith(SUFFIX) or name in OWN_MODE_ROWS}
+
+
+def read_corner_values(paths, rows, corners):
+    """Worst value of each low-power row at each corner, over its samples, from values.csv files."""
+    found = {name: {} for name in rows}
+    for path in paths:
+        try:
+            with open(path, newline="") as handle:
+                lines = list(csv.DictReader(handle))
+        except OSError as error:
+            raise TableError(f"{path}: {error.strerror}") from None
+        if not lines or any(column not in lines[0] for column in ("row", "where", "value", "unit")):
+            raise TableError(f"{path}: no values under the columns row, where, value and unit")
+        for number, line in enumerate(lines, start=2):
+            name = line["row"]
+            if name not in rows:
+                continue
+            row = rows[name]
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}:{number}: value {line['value']!r} of row {name} is not a number") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}:{number}: value {line['value']!r} of row {name} is not finite")
+            if line["unit"] != row["unit"]:
+                raise TableError(f"{path}:{number}: row {name} is in {line['unit']!r}, not {row['unit']!r}")
+            corner = corner_of(line["where"])
+            if corner not in corners:
+                raise TableError(f"{path}:{number}: corner {corner!r} is in no [[corner]] of the configuration")
+            held = found[name].get(corner)
+            if held is None or margin(row, value) < margin(row, held):
+                found[name][corner] = value
+    for name, by_corner in found.items():
+        if missing := [corner for corner in corners if corner not in by_corner]:
+            raise TableError(f"row {name} has no value at {', '.join(missing)}")
+    return found
+
+
+def worst_corner(row, by_corner):
+    """Corner of the least margin, the first in order on a tie."""
+    return min(by_corner, key=lambda corner: margin(row, by_corner[corner]))
+
+
+def tables(rows, found, corners, source):
+    names = list(rows)
+    head = ["Corner"] + [f"{name.removesuffix(SUFFIX)} ({rows[name]['unit']})" for name in names]
+    lines = [[corner] + [f"{found[name][corner]:.4g}" for name in names] for corner in corners]
+    generator = "scripts/lowpower_table.py"
+    values = simple_table(head, lines, source, generator=generator)
+
+    summary = []
+    for name in names:
+        row = rows[name]
+        corner = worst_corner(row, found[name])
+        over = [place for place in corners if margin(row, found[name][place]) < 0]
+        summary.append([name, limit_text(row), f"{found[name][corner]:.4g}", corner,
+                        ", ".join(over) if over else "none", "stretch" if row["stretch"] else ""])
+    worst = simple_table(["Row", "Limit", "Worst", "Corner", "Outside the limit at", "Kind"], summary, source,
+                         generator=generator)
+    return values + "\n\n" + worst + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Low-power rows of sim runs at every corner, as RST tables")
+    parser.add_argument("values", nargs="+", type=Path, help="spec/values.csv of each run")
+    parser.add_argument("--run", required=True, help="the runs, as they are to be named above the tables")
+    parser.add_argument("--document", type=Path, help="document whose generated tables are replaced")
+    args = parser.parse_args(argv)
+    try:
+        rows, roles = read_specification(CONFIGURATION)
+        rows = low_power_rows(rows)
+        if not rows:
+            raise TableError("the configuration has no low-power row")
+        found = read_corner_values(args.values, rows, list(roles))
+        text = tables(rows, found, list(roles), args.run)
+        if args.document:
+            splice(args.document, text.rstrip("\n"), BEGIN, END)
+    except (TableError, DatasheetError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
