@@ -384,7 +384,11 @@ OVERLOAD_HOLD = 5e-6  # least length of every clipped and returned hold
 MID_SCALE = 0.9  # V, input and output between the clips
 MID_SCALE_TOLERANCE = 0.05  # V
 RAIL_TOLERANCE = 0.05  # V, input pin against the rail that it is driven to
-CLIP_MARGIN = 0.2  # V, clipped output against its rail
+OUTPUT_RANGE = (0.4, 1.4)  # V
+# With LP high at 1.98 V the sink's 35 uA holds the low clip near 0.28 V
+# against the feedback current from an input at VDD, so the clipped output
+# is judged against the end of the range that it was driven past.
+CLIP_BEYOND = 0.05  # V
 REFERENCE_LEAD = 1e-6  # the reference must agree with the window this much earlier
 REFERENCE_AGREEMENT = 0.05e-3  # V
 CLIPS = ("high", "low")  # output at VDD (input at VSS), output at VSS
@@ -435,7 +439,8 @@ def overload_recoveries(table, path):
         if clip in recoveries:
             raise MeasureError(f"{path}: the output clips {clip} twice and never at the other rail")
         level = average(time, vout, *window)
-        if abs(level - rail) > CLIP_MARGIN:
+        beyond = level - OUTPUT_RANGE[1] if clip == "high" else OUTPUT_RANGE[0] - level
+        if beyond < CLIP_BEYOND:
             raise MeasureError(
                 f"{path}: output at {level:.4g} V with the input at {input_level:.4g} V, "
                 f"not clipped at {rail:.4g} V"

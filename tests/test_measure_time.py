@@ -678,8 +678,14 @@ class OverloadTest(Folder):
                 columns = overload_waveforms({"high": 50e-9, "low": 50e-9}, drives={**DRIVES, clip: drive})
                 self.assert_fails(columns, "neither VSS nor VDD")
 
+    def test_low_clip_held_up_by_the_feedback_current_counts(self):
+        figures = self.run_overload(overload_waveforms({"high": 50e-9, "low": 80e-9}, clipped={**CLIPPED, "low": 0.28}))
+        self.assertAlmostEqual(figures["vout_clip_low_v"], 0.28, delta=1e-6)
+        known = 80e-9 * math.log(abs(0.28 - REFERENCE) / BAND) * 1e9
+        self.assertAlmostEqual(figures["recovery_low_clip_ns"], known, delta=0.1)
+
     def test_output_not_clipped_fails(self):
-        for clip, level in (("high", 1.4), ("low", 0.4)):
+        for clip, level in (("high", 1.4), ("low", 0.4), ("high", 1.44), ("low", 0.36)):
             with self.subTest(clip=clip):
                 columns = overload_waveforms({"high": 50e-9, "low": 50e-9}, clipped={**CLIPPED, clip: level})
                 self.assert_fails(columns, "not clipped")
