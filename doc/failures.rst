@@ -737,3 +737,65 @@ triangles, and the function deck starts them at 14 us with its fine
 step, because pulses through the start-up took 87 s of CPU at tt against
 38 s. At tt the worst function error moved from 0.610 to 0.587 mV
 (signoff sim signoff/driver.toml function --corner tt).
+
+Low-power bandwidth at the hot corners
+--------------------------------------
+
+The first cut of the low-power mode halved every mirrored current and
+added three fingers of M7's unit to the sink on VBL. On the schematic
+at LP high the worst bandwidth was 6.13 MHz at ss_hot and 6.13 MHz at
+ff_1v62_hot_high, against 6 MHz (signoff sim signoff/driver.toml ac
+loop --schematic --at lp=1 at the 19 corners). Full power loses about
+4 % from the schematic to the extracted cells at those corners (13.72
+against 13.17 MHz at ss_hot), so the drawn cells would have missed by
+about 0.1 MHz. The loop's crossover fell with gm1 to 0.57 of full power
+(4.7 against 7.9 MHz at ss_hot, 1.4 V out), while the poles past it
+hardly moved, so the phase margin rose from 69 to 79 degrees and the
+closed loop lost the lift that a lower margin gives it. The response is
+overdamped at every corner in this mode and never peaks.
+
+Three attempts ran on schematic copies, at ss_hot, ff_1v62_hot_high
+and tt:
+
+- Two fingers of M7's unit in place of three, so that M6 carries less
+  at 1.4 V out and the second pole falls a little: 6.18 MHz, with 96.2
+  uA at typical.
+- No M7 section at all, as a bound on what the sink can give: 6.30 MHz.
+  The section is needed for the falling slew and Q at 0.4 V out, so
+  this was only a measurement.
+- A tail section on VBL beside the M7 section, so that gm1 falls less
+  than the other currents. A whole finger of M5's unit gave 8.05 MHz
+  but 99.4 uA at typical against 100. Half a finger (2.5/4 um, 1.56 uA)
+  gave 6.98 MHz at ss_hot and 97.6 uA, and was taken with the two M7
+  fingers. Three M7 fingers with the half finger took the supply current
+  to 100.2 uA.
+
+Low-power distortion at ff_hot
+------------------------------
+
+With LP high THD at ff_hot is -61.1 dBc at 100 kHz and -56.4 dBc at 500
+kHz, against the -62 dBc of the stretch rows, nearly all of it HD2
+(signoff sim signoff/driver.toml distortion --schematic --at lp=1, at
+the five locked corners; the other four corners are at -64.5 dBc or
+better). The second stage is class A. At half current M6 carries 35 uA
+at mid-scale, and R2's current (plus or minus 12.5 uA with the low
+passives) and the load's current swing it by nearly half of that, so
+gm6 is modulated over each period, and the lower loop gain of this mode
+corrects less of it. More sink current is the direct fix, and the
+supply current at typical leaves no room for it. At ff_hot on the
+schematic three M7 fingers gave -62.8 and -57.4 dBc (no tail section)
+and -62.6 and -57.8 dBc (with it), and a whole tail finger with two M7
+fingers gave -60.8 and -56.7 dBc. The misses stay printed in
+signoff/pending.
+
+Clipped output with LP high
+---------------------------
+
+The overload measure first required the clipped output within 0.2 V of
+its rail. With LP high at 1.98 V the low clip sat at 0.28 V (ff_cold)
+and 0.21 V (ff_hot), and the measure stopped there. With the input at
+VDD the feedback network takes (VDD - VOUT)/60 kohm, about 28 uA, from
+the output, against a sink of 35 uA, so M7 runs into triode well above
+VSS. The amplifier is still fully overloaded (X at VDD, M6 off), and
+the measure now asks that the clipped output lie at least 50 mV beyond
+the end of the 0.4 to 1.4 V range that it was driven past.
