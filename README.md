@@ -29,8 +29,8 @@ fault.
               |        current_buffer <---Y-----|---Cc
               |        M8..M13                  |
               +-------------- opamp ------------+
-                     ^ VBN, VBP, VBS, VCB, PDB
-   IBIAS, PD --> bias_network
+                     ^ VBN, VBP, VBS, VCB, VBL, PDB
+   IBIAS, PD, LP --> bias_network
 ```
 
 ## Results
@@ -109,20 +109,44 @@ runs.
 | VREF | analog input | 0.9 V | non-inverting input |
 | VOUT | analog output | 0.4 to 1.4 V | drives the 2 pF sample capacitor |
 | IBIAS | analog input | 10 uA into the pin | into an nfet_01v8 diode |
-| PD | digital input | 0 or VDD | power-down when high |
+| PD | digital input | 0 or VDD | power-down when high, overrides LP |
+| LP | digital input | 0 or VDD | low-power mode when high, for 500 kS/s or less |
 
 In power-down the bias current keeps flowing into its diode, so the IBIAS
 pin stays at a defined voltage. Every mirrored branch is cut, X is pulled
 to VDD so M6 is off, and VOUT is held by R1 and R2. The function bench
 starts from a supply ramp with PD high and releases it.
 
+## Modes
+
+| PD | LP | Mode | Supply current at typical |
+|---|---|---|---|
+| high | either | power-down | under 1 uA from VDD, and the 10 uA into IBIAS |
+| low | low | full power, up to 1 MS/s | 170 uA with IBIAS |
+| low | high | low power, up to 500 kS/s | 98 uA with IBIAS |
+
+With LP high a second reference diode, equal to MB0, is switched in
+beside it, and the 10 uA from IBIAS splits between the two. VBN, VBP,
+VBS and VCB follow, so every mirrored current halves, and gm1, gm6 and
+gm9 fall together. The switch sits in the second diode's drain, so with
+LP low the diode carries nothing and the switch's drop never enters the
+mirror ratio. Two currents are not left at half. R1 and R2 still take
+12.5 uA from the output at 0.4 V, so two more fingers of M7's unit (M7L)
+keep the sink at 35 uA, near I7/2 + 6.25 uA, for the falling slew and
+Q there. Half a finger of the tail's unit (M5L) keeps the pair at 0.56
+of its full current, because at half the bandwidth at the hot corners
+came within 2 % of the mode's 6 MHz bound (doc/failures.rst). Both
+sections sit on VBL, which is VBN with LP high and VSS with LP low.
+After an LP edge the VCB filter and the VBS line settle again, and the
+mode-change bench times the output's return.
+
 ## Design
 
 | Block | File | Devices |
 |---|---|---|
-| bias_network | spice/bias_network.spice | 10 uA nfet_01v8 diode, mirrors to VBN and VBP (MB2 pfet_01v8 32/3), the buffer sinks' line VBS (MB7 nfet_01v8 1.15/5 at 2.5 uA), common-gate bias VCB (MB3 pfet_01v8 40/3, 12.5 uA) with a 100 kohm, 2.3 pF filter, power-down switches (the one in the VBN line nfet_01v8_lvt 4/0.35) |
-| input_stage | spice/input_stage.spice | M1, M2 nfet_01v8_lvt 30/1.5, M3, M4 pfet_01v8_lvt 20/1.25, M5 tail 25 uA |
-| second_stage | spice/second_stage.spice | M6 pfet_01v8_lvt 187.5/1.5, M7 sink 60 uA |
+| bias_network | spice/bias_network.spice | 10 uA nfet_01v8 diode, mirrors to VBN and VBP (MB2 pfet_01v8 32/3), the buffer sinks' line VBS (MB7 nfet_01v8 1.15/5 at 2.5 uA), common-gate bias VCB (MB3 pfet_01v8 40/3, 12.5 uA) with a 100 kohm, 2.3 pF filter, power-down switches (the one in the VBN line nfet_01v8_lvt 4/0.35), a second diode equal to the first with an LP switch in its drain, the low-power sections' line VBL |
+| input_stage | spice/input_stage.spice | M1, M2 nfet_01v8_lvt 30/1.5, M3, M4 pfet_01v8_lvt 20/1.25, M5 tail 25 uA, M5L 2.5/4 on VBL |
+| second_stage | spice/second_stage.spice | M6 pfet_01v8_lvt 187.5/1.5, M7 sink 60 uA, M7L two more fingers of M7 on VBL |
 | current_buffer | spice/current_buffer.spice | M8, M11 pfet_01v8 96/3 (30 uA), M9, M12 nfet_01v8 24/1.2, M10, M13 nfet_01v8 10/5 on VBS (25 uA) |
 | feedback_network | spice/feedback_network.spice | R1, R2 from six res_high_po_2p85 units, Cc cap_mim_m3_1 23.3 um square (near 1.1 pF) |
 | opamp | spice/opamp.spice | input_stage, second_stage, current_buffer |
