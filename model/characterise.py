@@ -11,17 +11,17 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 
 from measure_frequency import closed_loop, closed_loop_transfer, frequencies  # noqa: E402
-from method import MethodError, parameters  # noqa: E402
+from method import VREF, MethodError, parameters  # noqa: E402
 from waveform import MeasureError, read_table  # noqa: E402
 
 LOAD_F = 2e-12  # the benches' sample capacitor
 BIAS_A = 10e-6
-VREF = 0.9
 PROBE_HZ = 10e6  # near the bandwidth, above the corner of the VCB filter
 OVERDRIVE = (0.1, 1.7)  # input levels that drive the output to its rails
 RESISTOR_STEP = 0.01
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 MODEL_SOURCES = ("model/mahogany_driver.sv", "model/bandwidth_tb.sv")
+DRIVER_NETS = ("vdd_pin", "0", "vin_pin", "vref_pin", "vout", "ibias_pin", "pd", "lp")  # the benches' names of its pins
 
 
 # NETLIST
@@ -149,11 +149,34 @@ def sink(devices, y, vss, m9):
     return next(iter(found.values()))
 
 
+def every_path_down(devices, top, vss, role, others=()):
+    """Paths of every NMOS from top down to vss, whatever its gate, for a device in parallel sections.
+
+    A section's lower terminal is VSS or reaches VSS through degeneration,
+    as for the sink M10. Devices in others are never counted.
+    """
+    elements = conductors(devices)
+    nmos = {path for path, model, _ in devices if "nfet" in model}
+    below = {}
+    for path, gate, ends in elements:
+        if path in nmos and top in ends and path not in others:
+            (lower,) = ends - {top}
+            below.setdefault(lower, set()).add(path)
+    down = {lower for lower, paths in below.items() if reaches_vss(elements, lower, vss, paths)}
+    found = [path for path, _, ends in elements if path in nmos and path not in others and top in ends
+             and next(iter(ends - {top})) in down]
+    if not found:
+        raise MeasureError(f"no NMOS path for {role} from {top} down to {vss}")
+    return found
+
+
 def roles(devices, nets):
     """Device paths of M1, M3 to M7, M9 and M10, and the nets X, Y and D, found by their terminals.
 
-    nets names the top-level nets inn, inp, out, vcb, vbn and vss. Magic may
-    write drain and source either way round, so both count alike.
+    nets names the top-level nets inn, inp, out, vcb and vss. Magic may
+    write drain and source either way round, so both count alike. M5, M7
+    and M10 are found by their place whatever their gates, because the
+    low-power sections of M5 and M7 sit on a gate line of their own.
     """
     mosfets = [(path, model, terminals) for path, model, terminals in devices if "fet" in model]
 
@@ -182,9 +205,10 @@ def roles(devices, nets):
         "m1": pick(pair_inn, "M1"),
         "m6": pick([d for d in gated(x) if d[2] == {nets["out"], nets["vdd"]}], "M6"),
         "m9": pick([d for d in gated(nets["vcb"]) if x in d[2]], "M9"),
-        "m5": pick([d for d in gated(nets["vbn"]) if d[2] == {tail, nets["vss"]}], "M5"),
-        "m7": pick([d for d in gated(nets["vbn"]) if d[2] == {nets["out"], nets["vss"]}], "M7"),
     }
+    pair = {path for path, _, _ in pair_inn + pair_inp}
+    found["m5"] = every_path_down(devices, tail, nets["vss"], "the tail M5", pair)
+    found["m7"] = every_path_down(devices, nets["out"], nets["vss"], "the sink M7")
     y = set.union(*(d[2] for d in gated(nets["vcb"]) if x in d[2])) - {x}
     if len(y) != 1:
         raise MeasureError("M9 has no single source")
@@ -210,7 +234,9 @@ def top_level(subckts, opamp):
     if "mahogany_driver" not in subckts:
         raise MeasureError("spice/mahogany_driver.spice holds no subcircuit mahogany_driver")
     ports, elements = subckts["mahogany_driver"]
-    outside = dict(zip(ports, ["vdd_pin", "0", "vin_pin", "vref_pin", "vout", "ibias_pin", "pd"]))
+    if len(ports) != len(DRIVER_NETS):
+        raise MeasureError(f"mahogany_driver has {len(ports)} pins, and the decks drive {len(DRIVER_NETS)}")
+    outside = dict(zip(ports, DRIVER_NETS))
     instances = []
     for name, nets, target, params in elements:
         named = [outside.get(net, net) for net in nets]
@@ -254,11 +280,16 @@ def operating_point(x, y, d, role_paths, models):
 
 
 FIXTURE = """\
+* MODE
+.param lp = {lp}
+
 * SUPPLY AND BIAS
 vboard vdd_board 0 {{vdd}}
 xpackage vdd_board vdd_pin 0 package
 ibias vdd_board ibias_pin {bias}
 vpd pd 0 0
+vlp lp_source 0 {{lp*vdd}}
+xsourcelp lp_source lp source_50
 
 * INPUTS
 vin vin_source 0 dc {vref} ac 1
@@ -268,13 +299,13 @@ xsourceref vref_source vref_pin source_50
 """
 
 
-def loop_deck(header, netlist, top, points):
+def loop_deck(header, netlist, top, points, lp):
     return f"""* mahogany-driver model characterisation, operating point and closed loop
 .include {header}
 .include {netlist}
 .include {ROOT}/bench/fixture.spice
 
-{FIXTURE.format(bias=BIAS_A, vref=VREF)}
+{FIXTURE.format(bias=BIAS_A, vref=VREF, lp=lp)}
 {instance_lines(top)}
 cload vout 0 {LOAD_F}
 
@@ -358,7 +389,7 @@ def probe_lines(omega):
     return "\n".join(lines)
 
 
-def capacitance_deck(header, netlist, top, probe, point):
+def capacitance_deck(header, netlist, top, probe, point, lp):
     omega = 2 * math.pi * PROBE_HZ
     probes = probe_lines(omega)
     return f"""* mahogany-driver model characterisation, node capacitances and resistors
@@ -367,7 +398,7 @@ def capacitance_deck(header, netlist, top, probe, point):
 .include {ROOT}/bench/fixture.spice
 
 {probe}
-{FIXTURE.format(bias=BIAS_A, vref=VREF)}
+{FIXTURE.format(bias=BIAS_A, vref=VREF, lp=lp)}
 {instance_lines(top)}
 
 * FORCED NODES
@@ -503,12 +534,32 @@ def error_pct(model_hz, transistor_hz):
 
 # COMMAND
 
+def low_power(environment):
+    """The LP level of the run, 0 or 1, from SIGNOFF_LP.
+
+    signoff sets SIGNOFF_LP only where a row's at (or a corner) names lp,
+    so the full-power rows run without it. It then takes the decks' own
+    default, lp = 0.
+    """
+    text = environment.get("SIGNOFF_LP")
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LP = {text!r} is not 0 or 1") from None
+    if value not in (0, 1):
+        raise MeasureError(f"SIGNOFF_LP = {text!r} is not 0 or 1")
+    return int(value)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as error:
         raise MeasureError(f"{error.args[0]} is not set; run this as a signoff command bench") from None
+    lp = low_power(os.environ)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     try:
         cells = netlist.read_text()
@@ -522,14 +573,14 @@ def main():
                     if name == "mahogany_driver"})
     top = top_level(subckts, "opamp")
     devices = flatten(subckts, top)
-    nets = {"inn": "inn", "inp": "vref_pin", "out": "vout", "vcb": "vcb", "vbn": "vbn", "vss": "0", "vdd": "vdd_pin"}
+    nets = {"inn": "inn", "inp": "vref_pin", "out": "vout", "vcb": "vcb", "vss": "0", "vdd": "vdd_pin"}
     role_paths, models, x, y, d = roles(devices, nets)
     if (x, y, d) != ("xamp.x", "y", "xamp.d"):
         raise MeasureError(f"X, Y and D are {x}, {y} and {d}, not the opamp's nets x, y and d")
 
     # closed loop
     points = operating_point(x, y, d, role_paths, models)
-    log = simulate(loop_deck(header, netlist, top, points), "loop", folder)
+    log = simulate(loop_deck(header, netlist, top, points, lp), "loop", folder)
     point = read_printed(log, POINT + ("vout_high", "vout_low"))
     path = str(folder / "closed_loop.txt")
     table = read_table(path)
@@ -537,7 +588,7 @@ def main():
 
     # passives and node capacitances
     probe_top = top_level(subckts, "opamp_probe")
-    log = simulate(capacitance_deck(header, netlist, probe_top, probe_subckt(cells), point), "capacitance", folder)
+    log = simulate(capacitance_deck(header, netlist, probe_top, probe_subckt(cells), point, lp), "capacitance", folder)
     point.update(read_printed(log, ("r1", "r2") + tuple(name for _, readings in PROBES for name, _, _ in readings)))
     cxo_read = point["cxo"]
     capacitances, clipped = node_capacitances(point)

@@ -6,6 +6,8 @@ INPUTS = ("gm1", "gm3", "gm4", "gm6", "gm9", "gmb9", "i5", "i7", "i10",
           "cc", "cx", "cxo", "cd", "cy", "cinn", "cl", "r1", "r2")
 COUPLINGS = ("cxo",)  # zero where the probe resolves no coupling
 SWEEP = (1e4, 1e10, 100)  # Hz, from, to, points per decade; bisection refines the crossing
+VREF = 0.9  # V, the non-inverting input
+OUTPUT_LOW = 0.4  # V, low end of the output range
 
 
 class MethodError(Exception):
@@ -189,10 +191,16 @@ def parameters(point):
     q = ratio / (spread * math.sin(poles_lag))
     crossing, margin = crossover(point)
 
-    # Rising, the Cc current is taken from M10 once M9 cuts off; falling, M7
-    # discharges the load and Cc together.
+    # Rising, the Cc current is taken from M10 once M9 cuts off, and M6
+    # sources the current of R2 at the 1.4 V end with no limit of its own.
+    # Falling, M7 discharges the load and Cc together with what R2 leaves
+    # it at the 0.4 V end.
+    resistor = (VREF - OUTPUT_LOW) / r2
+    if point["i7"] <= resistor:
+        raise MethodError(f"i7 = {point['i7']:.4g} A does not exceed the {resistor:.4g} A of R2 at "
+                          f"{OUTPUT_LOW} V out, so the output cannot fall there")
     slew_rise = min(point["i5"], point["i10"]) / cc
-    slew_fall = min(point["i5"] / cc, point["i7"] / (cc + cl))
+    slew_fall = min(point["i5"] / cc, (point["i7"] - resistor) / (cc + cl))
 
     # (24): the buffer's pole against wT6
     pole_ratio = (point["gm9"] / (cc + point["cy"])) / (gm6 / cx)

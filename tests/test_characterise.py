@@ -11,7 +11,7 @@ import characterise  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-NETS = {"inn": "inn", "inp": "vref_pin", "out": "vout", "vcb": "vcb", "vbn": "vbn", "vss": "0", "vdd": "vdd_pin"}
+NETS = {"inn": "inn", "inp": "vref_pin", "out": "vout", "vcb": "vcb", "vss": "0", "vdd": "vdd_pin"}
 
 
 def driver(cells_text):
@@ -55,10 +55,91 @@ class Roles(unittest.TestCase):
 
     def test_probe_copy_has_x_and_d_as_ports(self):
         probe = characterise.probe_subckt(self.cells)
-        self.assertIn(".subckt opamp_probe VDD VSS INP INN OUT Y VBN VBP VCB PDB VBS X D\n", probe)
+        self.assertIn(".subckt opamp_probe VDD VSS INP INN OUT Y VBN VBP VCB PDB VBS VBL X D\n", probe)
         self.assertTrue(probe.rstrip().endswith(".ends opamp_probe"))
         with self.assertRaises(MeasureError):
             characterise.probe_subckt(self.cells.replace(".subckt opamp ", ".subckt amplifier "))
+
+    def test_top_level_drives_lp_and_wires_vbl(self):
+        subckts = characterise.read_subckts(self.cells)
+        subckts.update(characterise.read_subckts((ROOT / "spice/mahogany_driver.spice").read_text()))
+        lines = characterise.instance_lines(characterise.top_level(subckts, "opamp_probe")).splitlines()
+        self.assertIn("xbias vdd_pin 0 ibias_pin pd lp pdb vbn vbp vcb vbs vbl bias_network", lines)
+        self.assertIn("xamp vdd_pin 0 vref_pin inn vout y vbn vbp vcb pdb vbs vbl x d opamp_probe", lines)
+
+    def test_driver_with_other_pins_fails(self):
+        subckts = characterise.read_subckts(self.cells)
+        subckts["mahogany_driver"] = (["vdd", "vss", "vin", "vref", "vout", "ibias", "pd"], [])
+        with self.assertRaisesRegex(MeasureError, "7 pins"):
+            characterise.top_level(subckts, "opamp")
+
+
+class Sections(unittest.TestCase):
+    def setUp(self):
+        self.cells = (CASES / "model_driver_low_power.spice").read_text()
+        self.small = (CASES / "model_driver_small.spice").read_text()
+
+    def test_sink_and_tail_sections_are_summed_whatever_their_gates(self):
+        found, models, x, y, d = characterise.roles(driver(self.cells), NETS)
+        self.assertEqual(found["m7"], ["xamp.x8", "xamp.x13", "xamp.x14"])
+        self.assertEqual(found["m5"], ["xamp.x5", "xamp.x15"])
+        self.assertEqual((found["m1"], found["m10"]), (["xamp.x0", "xamp.x1"], ["xamp.x11"]))
+        lines = characterise.operating_point(x, y, d, found, models).splitlines()
+        self.assertIn("let i7 = abs(@m.xamp.x8.msky130_fd_pr__nfet_01v8[id])"
+                      " + abs(@m.xamp.x13.msky130_fd_pr__nfet_01v8[id])"
+                      " + abs(@m.xamp.x14.msky130_fd_pr__nfet_01v8[id])", lines)
+        self.assertIn("let i5 = abs(@m.xamp.x5.msky130_fd_pr__nfet_01v8[id])"
+                      " + abs(@m.xamp.x15.msky130_fd_pr__nfet_01v8[id])", lines)
+
+    def test_sections_on_vbl_alone_are_found(self):
+        cells = self.cells
+        for old, new in (("X8 OUT VBN VSS", "X8 OUT VBN n8"), ("X14 OUT VBN VSS", "X14 OUT VBN n14"),
+                         ("X5 tail VBN VSS", "X5 tail VBN n5")):
+            cells = cells.replace(old, new)
+        found, _, _, _, _ = characterise.roles(driver(cells), NETS)
+        self.assertEqual((found["m7"], found["m5"]), (["xamp.x13"], ["xamp.x15"]))
+
+    def test_no_nmos_path_from_out_fails(self):
+        for sink in ("X8 OUT VBN n8 VSS sky130_fd_pr__nfet_01v8", "X8 OUT VBN VDD VSS sky130_fd_pr__nfet_01v8",
+                     "X8 OUT VBN VSS VSS sky130_fd_pr__pfet_01v8", "X8 OUT VBN OUT VSS sky130_fd_pr__nfet_01v8"):
+            cells = self.small.replace("X8 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8", sink)
+            with self.subTest(sink=sink), self.assertRaisesRegex(MeasureError, "no NMOS path for the sink M7"):
+                characterise.roles(driver(cells), NETS)
+
+    def test_no_nmos_path_from_the_tail_fails(self):
+        for tail in ("X5 tail VBN n5 VSS sky130_fd_pr__nfet_01v8", "X5 tail VBN VSS VSS sky130_fd_pr__pfet_01v8"):
+            cells = self.small.replace("X5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8", tail)
+            with self.subTest(tail=tail), self.assertRaisesRegex(MeasureError, "no NMOS path for the tail M5"):
+                characterise.roles(driver(cells), NETS)
+
+
+class Mode(unittest.TestCase):
+    def test_level_from_signoff_lp(self):
+        for environment, level in (({"SIGNOFF_LP": "1"}, 1), ({"SIGNOFF_LP": "0"}, 0), ({"SIGNOFF_LP": "1.0"}, 1),
+                                   ({"SIGNOFF_CORNER": "tt"}, 0)):
+            with self.subTest(environment=environment):
+                self.assertEqual(characterise.low_power(environment), level)
+
+    def test_garbled_level_fails(self):
+        for text in ("", "high", "0.5", "2", "-1", "nan", "1,0"):
+            with self.subTest(text=text), self.assertRaisesRegex(MeasureError, "SIGNOFF_LP"):
+                characterise.low_power({"SIGNOFF_LP": text})
+
+    def test_decks_drive_lp(self):
+        cells = (CASES / "model_driver_small.spice").read_text()
+        subckts = characterise.read_subckts(cells)
+        subckts.update(characterise.read_subckts((ROOT / "spice/mahogany_driver.spice").read_text()))
+        top = characterise.top_level(subckts, "opamp")
+        point = {"vx": 1.4, "vd": 1.4, "vy": 0.5, "vinn": 0.9, "vout_op": 0.9}
+        for lp in (0, 1):
+            decks = (characterise.loop_deck("header.spice", "cells.spice", top, "", lp),
+                     characterise.capacitance_deck("header.spice", "cells.spice", top, "", point, lp))
+            for deck in decks:
+                with self.subTest(lp=lp, deck=deck.splitlines()[0]):
+                    lines = deck.splitlines()
+                    self.assertIn(f".param lp = {lp}", lines)
+                    self.assertIn("vlp lp_source 0 {lp*vdd}", lines)
+                    self.assertIn("xsourcelp lp_source lp source_50", lines)
 
 
 class Netlist(unittest.TestCase):

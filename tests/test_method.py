@@ -105,11 +105,24 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(method.parameters(point(i5=20e-6, i10=30e-6, cc=1e-12))["slew_rise"], 20e6, delta=1)
         self.assertAlmostEqual(method.parameters(point(i5=30e-6, i10=20e-6, cc=1e-12))["slew_rise"], 20e6, delta=1)
 
-        # falling: I5 / Cc or I7 / (Cc + CL), in both orders
+        # falling: I5 / Cc or (I7 - 0.5 V / R2) / (Cc + CL), in both orders
         fast_sink = method.parameters(point(i5=20e-6, i7=100e-6, cc=1e-12, cl=2e-12))
         self.assertAlmostEqual(fast_sink["slew_fall"], 20e6, delta=1)
-        slow_sink = method.parameters(point(i5=20e-6, i7=30e-6, cc=1e-12, cl=2e-12))
-        self.assertAlmostEqual(slow_sink["slew_fall"], 10e6, delta=1)
+        slow_sink = method.parameters(point(i5=20e-6, i7=42.5e-6, cc=1e-12, cl=2e-12))
+        self.assertAlmostEqual(slow_sink["slew_fall"], 10e6, delta=1)  # 12.5 uA of 42.5 uA to R2
+
+    def test_falling_slew_takes_the_current_of_r2_at_0v4(self):
+        # R2 = 20 kohm takes 25 uA at 0.4 V out, which leaves M7 30 uA for 3 pF
+        values = point(i5=50e-6, i7=55e-6, cc=1e-12, cl=2e-12, r1=10e3, r2=20e3)
+        self.assertAlmostEqual(method.parameters(values)["slew_fall"], 10e6, delta=1)
+
+        # the rising rate is left as it was
+        self.assertAlmostEqual(method.parameters(values)["slew_rise"], 25e6, delta=1)
+
+    def test_sink_no_larger_than_the_current_of_r2_fails(self):
+        for i7 in (12.5e-6, 10e-6):
+            with self.subTest(i7=i7), self.assertRaisesRegex(MethodError, "i7"):
+                method.parameters(point(i7=i7))
 
     def test_coupling_of_zero_is_accepted_and_a_negative_one_fails(self):
         params = method.parameters(point(cxo=0.0))

@@ -1,7 +1,7 @@
 * The small driver with a degenerated buffer sink: two fingers from Y to
 * the node s on their own gate line (VBS), written both ways round, and a
 * kit resistor from s to VSS. The reference diode is degenerated alike.
-.subckt opamp VDD VSS INP INN OUT Y VBN VBP VCB PDB VBS
+.subckt opamp VDD VSS INP INN OUT Y VBN VBP VCB PDB VBS VBL
 X0 d INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1.5
 X1 tail INN d VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1.5
 X2 x INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5
@@ -24,7 +24,7 @@ Cw0 x VSS 5e-15
 Cw1 s VSS 2e-15
 .ends opamp
 
-.subckt bias_network VDD VSS IBIAS PD PDB VBN VBP VCB VBS
+.subckt bias_network VDD VSS IBIAS PD LP PDB VBN VBP VCB VBS VBL
 xmb0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4
 cw_vbn VBN VSS 20f
 .ends bias_network

@@ -1,6 +1,6 @@
 * The small driver with the buffer sink on a gate line of its own (VBS),
 * made by a diode inside the opamp.
-.subckt opamp VDD VSS INP INN OUT Y VBN VBP VCB PDB VBS
+.subckt opamp VDD VSS INP INN OUT Y VBN VBP VCB PDB VBS VBL
 X0 d INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1.5
 X1 tail INN d VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1.5
 X2 x INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5
@@ -19,7 +19,7 @@ X14 vbs VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=3
 Cw0 x VSS 5e-15
 .ends opamp
 
-.subckt bias_network VDD VSS IBIAS PD PDB VBN VBP VCB VBS
+.subckt bias_network VDD VSS IBIAS PD LP PDB VBN VBP VCB VBS VBL
 xmb0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4
 cw_vbn VBN VSS 20f
 .ends bias_network
