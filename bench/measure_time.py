@@ -497,6 +497,99 @@ def overload(folder):
     return figures
 
 
+# MODE CHANGE
+
+MODE_LEVELS = {"0v4": 0.4, "1v4": 1.4}  # V, output held with the track gate closed
+MODE_EDGES = {1: "rise", -1: "fall"}  # LP into the low-power mode, and out of it
+MODE_HOLD = 6e-6  # least time from each LP edge to the next edge or the data end
+
+
+def mode_recoveries(table, path, level):
+    """Recovery from each LP edge and the largest excursion after it, by the edge's direction."""
+    time = column(table, "time", path)
+    lp = column(table, "v(lp)", path)
+    vout = column(table, "v(vout)", path)
+    check_time(time, path)
+
+    edges = []
+    for direction, name in MODE_EDGES.items():
+        found = clock_edges(time, lp, f"{path}: LP", direction)
+        if len(found) != 1:
+            raise MeasureError(f"{path}: {len(found)} {name} edges of LP, expected 1")
+        edges.append((found[0], name))
+    edges.sort()
+
+    # Each hold lasts until the next edge, the last one until the end of the
+    # data. Its windows end a guard time before that edge.
+    starts = [edge for edge, _ in edges]
+    stops = starts[1:] + [time[-1]]
+    ends = [edge - SETTLE_GUARD for edge in starts[1:]] + [time[-1]]
+
+    recoveries = {}
+    for (edge, name), stop, end in zip(edges, stops, ends):
+        if stop - edge < MODE_HOLD:
+            raise MeasureError(
+                f"{path}: hold after the LP {name} at {edge:.6g} s lasts {(stop - edge) * 1e6:.3g} us, "
+                f"less than {MODE_HOLD * 1e6:.0f} us"
+            )
+
+        # Reference
+        reference = average(time, vout, end - SETTLE_STRETCH, end)
+        earlier = average(time, vout, end - REFERENCE_LEAD - SETTLE_STRETCH, end - REFERENCE_LEAD)
+        for stop_at in (end, end - REFERENCE_LEAD):
+            step = largest_step(time, stop_at - SETTLE_STRETCH, stop_at)
+            if step > SETTLE_STEP:
+                raise MeasureError(f"{path}: {step * 1e9:.3g} ns step in the window ending at {stop_at:.6g} s")
+        if abs(reference - MODE_LEVELS[level]) > LEVEL_TOLERANCE:
+            raise MeasureError(
+                f"{path}: output holds {reference:.4g} V after the LP {name}, not {MODE_LEVELS[level]:.4g} V"
+            )
+        if abs(reference - earlier) > REFERENCE_AGREEMENT:
+            raise MeasureError(
+                f"{path}: output still moves {(reference - earlier) * 1e3:.3g} mV in the last "
+                f"{REFERENCE_LEAD * 1e6:.0f} us after the LP {name}, so its reference is not settled"
+            )
+
+        # Recovery and excursion
+        # The whole recovery, with its excursion, must lie in the fine step,
+        # or both would be read from a coarse stretch.
+        recovery = settling_time(time, vout, edge, end, reference)
+        if 0 < recovery < end - edge:
+            step = largest_step(time, edge, edge + recovery)
+            if step > SETTLE_STEP:
+                raise MeasureError(
+                    f"{path}: output leaves the band {recovery * 1e9:.0f} ns after the LP {name}, "
+                    f"and the data step is {step * 1e9:.3g} ns before that"
+                )
+        first = bisect.bisect_right(time, edge)
+        last = bisect.bisect_right(time, end)
+        values = [interpolate(time, vout, edge)] + vout[first:last]
+        excursion = max((value - reference for value in values), key=abs)
+
+        recoveries[name] = {"recovery": recovery, "excursion": excursion}
+    return recoveries
+
+
+def modechange(folder):
+    runs = {}
+    for level in MODE_LEVELS:
+        table, path = load(folder, f"modechange_{level}")
+        runs[level] = mode_recoveries(table, path, level)
+
+    cases = [(edge, level) for level in MODE_LEVELS for edge in MODE_EDGES.values()]
+    slowest = max(cases, key=lambda case: runs[case[1]][case[0]]["recovery"])
+    widest = max(cases, key=lambda case: abs(runs[case[1]][case[0]]["excursion"]))
+    figures = {
+        "recovery_ns": runs[slowest[1]][slowest[0]]["recovery"] * 1e9,
+        "excursion_mv": abs(runs[widest[1]][widest[0]]["excursion"]) * 1e3,
+    }
+    for edge, level in cases:
+        figures[f"recovery_{edge}_{level}_ns"] = runs[level][edge]["recovery"] * 1e9
+    for edge, level in cases:
+        figures[f"excursion_{edge}_{level}_mv"] = runs[level][edge]["excursion"] * 1e3
+    return figures
+
+
 MEASURES = {
     "gain": gain,
     "offset": offset,
@@ -505,6 +598,7 @@ MEASURES = {
     "function": function,
     "powerdown": powerdown,
     "overload": overload,
+    "modechange": modechange,
 }
 
 if __name__ == "__main__":

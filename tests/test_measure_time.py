@@ -719,6 +719,203 @@ class OverloadTest(Folder):
         self.assert_script_fails("overload", "overload.txt:4:")
 
 
+# MODE CHANGE
+
+MODE_STARTS = [1e-6, 7.5e-6]  # LP edges, 1 ns each
+MODE_STOP = 14e-6
+HELD = {  # V, output held in each mode at each level
+    "0v4": {"full": 0.4027, "low": 0.4036},
+    "1v4": {"full": 1.3978, "low": 1.3976},
+}
+
+
+def mode_grid(starts, stop, coarse=280e-9, fine=0.5e-9):
+    """Fine steps where the deck keeps them, coarse ones elsewhere, and a point at each corner of LP."""
+    spans = [(start - 100e-9, start + 2.5e-6) for start in starts]
+    spans += [(end - 1.3e-6, end) for end in starts[1:] + [stop]]
+    time = set(grid(0, stop, coarse))
+    for begin, end in spans:
+        time.update(grid(begin, min(end, stop), fine))
+    time.update(start + offset for start in starts for offset in (0, 1e-9))
+    return sorted({round(now, 13) for now in time if now <= stop})
+
+
+def kick(size, tau, delay=5e-9):
+    """Output off its new value by size from the LP 50 % point, held for delay, then a first-order decay."""
+    def shape(since):
+        if since <= delay:
+            return size
+        return size * math.exp(-(since - delay) / tau)
+    return shape
+
+
+def kick_recovery(size, tau, delay=5e-9):
+    return (delay + tau * math.log(abs(size) / BAND)) * 1e9
+
+
+def mode_waveforms(level, shapes, order=("rise", "fall"), starts=MODE_STARTS, stop=MODE_STOP, held=HELD,
+                   time=None):
+    """LP toggled twice through the deck's edges, and an output shaped after each 50 % point."""
+    time = time or mode_grid(starts, stop)
+    high = {"rise": 1.8, "fall": 0.0}
+    levels = [1.8 - high[order[0]]] + [high[edge] for edge in order]
+    modes = ["low" if lp > 0.9 else "full" for lp in levels]
+    middles = [start + 0.5e-9 for start in starts]
+    columns = {"time": time, "v(lp)": [], "v(vout)": []}
+    for now in time:
+        lp = levels[0]
+        for number, start in enumerate(starts):
+            lp = ramp(now, start, 1e-9, lp, levels[number + 1])
+
+        value = held[level][modes[0]]
+        for number, middle in enumerate(middles):
+            if now <= middle:
+                break
+            value = held[level][modes[number + 1]] + shapes[order[number]](now - middle)
+        columns["v(lp)"].append(lp)
+        columns["v(vout)"].append(value)
+    return columns
+
+
+class ModeChangeTest(Folder):
+    SHAPES = {
+        "0v4": {"rise": kick(23e-3, 150e-9), "fall": kick(-19e-3, 100e-9)},
+        "1v4": {"rise": kick(21e-3, 120e-9, delay=40e-9), "fall": kick(-32e-3, 80e-9)},
+    }
+
+    def run_modechange(self, low, high):
+        write_table(self.folder, "modechange_0v4", low)
+        write_table(self.folder, "modechange_1v4", high)
+        return measure_time.modechange(self.folder)
+
+    def assert_fails(self, low, high, words):
+        with self.assertRaises(MeasureError) as caught:
+            self.run_modechange(low, high)
+        self.assertIn(words, str(caught.exception))
+
+    def known(self, **options):
+        return [mode_waveforms(level, self.SHAPES[level], **options) for level in ("0v4", "1v4")]
+
+    def test_known_tails(self):
+        figures = self.run_modechange(*self.known())
+        self.assertAlmostEqual(figures["recovery_rise_0v4_ns"], kick_recovery(23e-3, 150e-9), delta=0.1)
+        self.assertAlmostEqual(figures["recovery_fall_0v4_ns"], kick_recovery(19e-3, 100e-9), delta=0.1)
+        self.assertAlmostEqual(figures["recovery_rise_1v4_ns"], kick_recovery(21e-3, 120e-9, 40e-9), delta=0.1)
+        self.assertAlmostEqual(figures["recovery_fall_1v4_ns"], kick_recovery(32e-3, 80e-9), delta=0.1)
+        self.assertAlmostEqual(figures["recovery_ns"], kick_recovery(23e-3, 150e-9), delta=0.1)
+        self.assertAlmostEqual(figures["excursion_rise_0v4_mv"], 23, delta=1e-6)
+        self.assertAlmostEqual(figures["excursion_fall_0v4_mv"], -19, delta=1e-6)
+        self.assertAlmostEqual(figures["excursion_rise_1v4_mv"], 21, delta=1e-6)
+        self.assertAlmostEqual(figures["excursion_fall_1v4_mv"], -32, delta=1e-6)
+        self.assertAlmostEqual(figures["excursion_mv"], 32, delta=1e-6)
+
+    def test_lp_falling_first(self):
+        # The deck at lp = 1 starts in the low-power mode.
+        figures = self.run_modechange(*self.known(order=("fall", "rise")))
+        self.assertAlmostEqual(figures["recovery_rise_0v4_ns"], kick_recovery(23e-3, 150e-9), delta=0.1)
+        self.assertAlmostEqual(figures["recovery_fall_1v4_ns"], kick_recovery(32e-3, 80e-9), delta=0.1)
+        self.assertAlmostEqual(figures["excursion_fall_0v4_mv"], -19, delta=1e-6)
+        self.assertAlmostEqual(figures["excursion_rise_1v4_mv"], 21, delta=1e-6)
+
+    def test_worst_in_either_order(self):
+        cases = [(edge, level) for level in ("0v4", "1v4") for edge in ("rise", "fall")]
+        for order in (("rise", "fall"), ("fall", "rise")):
+            for slow, wide in zip(cases, cases[1:] + cases[:1]):
+                with self.subTest(order=order, slow=slow, wide=wide):
+                    shapes = {level: {} for level in ("0v4", "1v4")}
+                    for edge, level in cases:
+                        size = 40e-3 if (edge, level) == wide else 10e-3
+                        tau = 300e-9 if (edge, level) == slow else 60e-9
+                        shapes[level][edge] = kick(size if edge == "rise" else -size, tau)
+                    figures = self.run_modechange(*[mode_waveforms(level, shapes[level], order=order)
+                                                    for level in ("0v4", "1v4")])
+                    slower = kick_recovery(10e-3, 300e-9)
+                    self.assertAlmostEqual(figures["recovery_ns"], slower, delta=0.1)
+                    self.assertAlmostEqual(figures[f"recovery_{slow[0]}_{slow[1]}_ns"], slower, delta=0.1)
+                    self.assertAlmostEqual(figures["excursion_mv"], 40, delta=1e-6)
+                    for edge, level in cases:
+                        if (edge, level) != slow:
+                            expected = kick_recovery(40e-3 if (edge, level) == wide else 10e-3, 60e-9)
+                            self.assertAlmostEqual(figures[f"recovery_{edge}_{level}_ns"], expected, delta=0.1)
+
+    def test_slow_tail_timed_to_its_end(self):
+        # A fast kick of 20 mV, and a tail of the other sign that starts at
+        # 5 mV with 300 ns, as from VCB: out of the band until 300 ln 10 ns.
+        def shape(since):
+            return 20e-3 * math.exp(-since / 20e-9) - 5e-3 * math.exp(-since / 300e-9)
+
+        shapes = {**self.SHAPES["0v4"], "fall": shape}
+        figures = self.run_modechange(mode_waveforms("0v4", shapes), mode_waveforms("1v4", self.SHAPES["1v4"]))
+        self.assertAlmostEqual(figures["recovery_fall_0v4_ns"], 300 * math.log(10), delta=0.1)
+        self.assertAlmostEqual(figures["recovery_ns"], 300 * math.log(10), delta=0.1)
+        # The first point after the 50 % point is the corner of LP, 0.5 ns later.
+        self.assertAlmostEqual(figures["excursion_fall_0v4_mv"], shape(0.5e-9) * 1e3, delta=1e-6)
+
+    def test_unsettled_reference_fails(self):
+        # 5 mV with 1.5 us still moves 0.067 mV between the two windows at
+        # the end of the 6.5 us hold.
+        for edge, level in (("rise", "0v4"), ("fall", "0v4"), ("rise", "1v4"), ("fall", "1v4")):
+            with self.subTest(edge=edge, level=level):
+                shapes = {name: dict(value) for name, value in self.SHAPES.items()}
+                shapes[level][edge] = kick(5e-3, 1.5e-6)
+                columns = [mode_waveforms(name, shapes[name]) for name in ("0v4", "1v4")]
+                self.assert_fails(*columns, f"after the LP {edge}, so its reference is not settled")
+
+    def test_exit_in_the_coarse_step_fails(self):
+        # 3 mV held until 2.8 us leaves the band where the deck steps by up to 280 ns.
+        for edge in ("rise", "fall"):
+            with self.subTest(edge=edge):
+                shapes = {**self.SHAPES["1v4"], edge: kick(3e-3, 20e-9, delay=2.8e-6)}
+                columns = self.known()[0], mode_waveforms("1v4", shapes)
+                self.assert_fails(*columns, "and the data step is")
+
+    def test_coarse_reference_window_fails(self):
+        low, high = self.known()
+        keep = [index for index, now in enumerate(high["time"])
+                if not MODE_STOP - 1.3e-6 < now < MODE_STOP or round(now / 280e-9, 6).is_integer()]
+        high = {name: [values[index] for index in keep] for name, values in high.items()}
+        self.assert_fails(low, high, "ns step in the window ending at")
+
+    def test_levels_swapped_fails(self):
+        low, high = self.known()
+        self.assert_fails(high, low, "not 0.4 V")
+
+    def test_short_hold_fails(self):
+        for starts, stop in (([1e-6, 6.5e-6], 13e-6), ([1e-6, 7.5e-6], 13e-6)):
+            with self.subTest(starts=starts):
+                columns = self.known(starts=starts, stop=stop)
+                self.assert_fails(*columns, "less than 6 us")
+
+    def test_missing_edge_fails(self):
+        low, high = self.known()
+        stop = bisect.bisect_left(high["time"], 7e-6)
+        high = {name: values[:stop] for name, values in high.items()}
+        self.assert_fails(low, high, "0 fall edges of LP, expected 1")
+
+    def test_lp_stuck_fails(self):
+        low, high = self.known()
+        low["v(lp)"] = [0.0] * len(low["time"])
+        self.assert_fails(low, high, "LP never switches")
+
+    def test_missing_table_fails(self):
+        write_table(self.folder, "modechange_1v4", self.known()[1])
+        with self.assertRaises(MeasureError):
+            measure_time.modechange(self.folder)
+        self.assert_script_fails("modechange", "modechange_0v4.txt")
+
+    def test_missing_column_fails(self):
+        low, high = self.known()
+        del high["v(lp)"]
+        self.assert_fails(low, high, "no column v(lp)")
+
+    def test_garbled_table_exits_nonzero(self):
+        write_table(self.folder, "modechange_0v4", self.known()[0])
+        shutil.copy(ROOT / "tests" / "cases" / "modechange_garbled.txt", Path(self.folder) / "modechange_1v4.txt")
+        with self.assertRaises(MeasureError):
+            measure_time.modechange(self.folder)
+        self.assert_script_fails("modechange", "modechange_1v4.txt:4:")
+
+
 # COMMAND LINE
 
 class CommandTest(Folder):
