@@ -10,6 +10,7 @@ from primitives import (GAP, PAD, RING, SUPPLY_GAP, TAP, box, draw_row, geometry
 # Connections of each device: drain, gate, source
 TERMINALS = {
     "xmb0": ("IBIAS", "IBIAS", "VSS"),
+    "xmb0l": ("IBL", "IBIAS", "VSS"),
     "xmb1": ("VBP", "VBN", "VSS"),
     "xmb2": ("VBP", "VBP", "VDD"),
     "xmb3": ("VCBG", "VBP", "VDD"),
@@ -18,12 +19,17 @@ TERMINALS = {
     "xmb6": ("VBS", "VBP", "VDD"),
     "xmb7": ("VBS", "VBS", "VSS"),
     "xmsn": ("IBIAS", "PDB", "VBN"),
+    "xmsl": ("IBIAS", "LP", "IBL"),
+    "xmsb": ("VBN", "LP", "VBL"),
+    "xmdb": ("VBL", "LPB", "VSS"),
     "xmdn": ("VBN", "PD", "VSS"),
     "xmup": ("VBP", "PDB", "VDD"),
     "xmds": ("VBS", "PD", "VSS"),
     "xmdc": ("VCB", "PD", "VSS"),
     "xmpi": ("PDB", "PD", "VDD"),
     "xmni": ("PDB", "PD", "VSS"),
+    "xmpl": ("LPB", "LP", "VDD"),
+    "xmnl": ("LPB", "LP", "VSS"),
     "xccb": ("VSS", "VCB", "VSS"),
 }
 
@@ -42,11 +48,6 @@ def strip_of(one, net, rail):
     return next(x for x, name in strips if name == net)
 
 
-def gate_of(one, net, rail):
-    _, gates = geometry(one, rail)
-    return next(x for x, name in gates if name == net)
-
-
 def draw_bias_network(layout):
     cell = layout.create_cell("bias_network")
     sizes = read_sizes("spice/bias_network.spice")
@@ -60,25 +61,32 @@ def draw_bias_network(layout):
     # FLOORPLAN
     # PMOS row along the VDD rail, NMOS row under the VSS rail at the top,
     # the filter resistor right of the PMOS row and the capacitor in a
-    # column of its own at the right edge.
+    # column of its own at the right edge. MB0 sits between MB0L and MB1 in
+    # one diffusion. The LP switches and inverter sit left of the mirror,
+    # under the stubs of LP, VBL and VBN, so that their buses stay short.
     # The 0.15 um switches each get a diffusion of their own, as two gate
     # contact pads of that length at one pitch would be 0.11 um apart.
     inverter_p = unit(["xmpi"], "PDB")
     pull_up = unit(["xmup"], "VDD")
+    lp_inverter_p = unit(["xmpl"], "LPB")
     sources = unit(["xmb2"] * fingers("xmb2") + ["xmb6"], "VDD")
     cascode_source = unit(["xmb3"] * fingers("xmb3"), "VDD")
-    pmos = [inverter_p, pull_up, sources, cascode_source]
+    pmos = [inverter_p, pull_up, lp_inverter_p, sources, cascode_source]
 
     inverter_n = unit(["xmni"], "PDB")
-    select = unit(["xmsn"], "IBIAS")
+    lp_inverter_n = unit(["xmnl"], "VSS")
+    lp_pull_down = unit(["xmdb"], "VSS")
+    lp_switch = unit(["xmsb"], "VBL")
     pull_down = unit(["xmdn"], "VBN")
-    mirror = unit(["xmb0"] * fingers("xmb0") + ["xmb1"] * fingers("xmb1"), "VSS")
+    select = unit(["xmsn", "xmsl"], "VBN")
+    mirror = unit(["xmb0l"] * fingers("xmb0l") + ["xmb0"] * fingers("xmb0") + ["xmb1"] * fingers("xmb1"), "VSS")
     sink = unit(["xmb7"], "VSS")
     sink_switch = unit(["xmds"], "VBS")
     triode = unit(["xmb5"], "VSS")
     cascode_diode = unit(["xmb4"] * fingers("xmb4"), "YB")
     filter_switch = unit(["xmdc"], "VSS")
-    nmos = [inverter_n, select, pull_down, mirror, sink, sink_switch, triode, cascode_diode, filter_switch]
+    nmos = [inverter_n, lp_inverter_n, lp_pull_down, lp_switch, pull_down, select, mirror, sink, sink_switch, triode,
+            cascode_diode, filter_switch]
 
     left = RING + MARGIN
     for islands in (pmos, nmos):
@@ -90,19 +98,19 @@ def draw_bias_network(layout):
     # port stubs and inner columns on metal3
     res_left = snap(pmos_right + RES_TAP)
     x_pdb = strip_of(inverter_p, "PDB", "VDD")
-    x_ibias = strip_of(mirror, "IBIAS", "VSS")
-    x_vbn = gate_of(mirror, "VBN", "VSS")
     stubs = {
         "PDB": x_pdb,
         "PD": snap(x_pdb + STUB_PITCH),
-        "IBIAS": x_ibias,
-        "VBP": snap((x_ibias + x_vbn) / 2),
-        "VBN": x_vbn,
-        "VBS": snap((mirror["left"] + mirror["width"] + sink["left"]) / 2),
+        "LP": snap(x_pdb + 2 * STUB_PITCH),
+        "VBL": snap(x_pdb + 3 * STUB_PITCH),
+        "VBN": snap(x_pdb + 4 * STUB_PITCH),
+        "VBS": strip_of(sources, "VBS", "VDD"),
+        "IBIAS": strip_of(mirror, "IBIAS", "VSS"),
+        "VBP": strip_of(mirror, "VBP", "VSS"),
     }
     resistor = sizes["xrcb"]
     width = unit_width(resistor["model"])
-    columns = dict(stubs, VCBG=snap(res_left + width / 2))
+    columns = dict(stubs, VCBG=snap(res_left + width / 2), LPB=snap(x_pdb + 1.5 * STUB_PITCH))
 
     # PMOS ROW
     buses = {}
@@ -146,6 +154,12 @@ def draw_bias_network(layout):
     cap_ring = snap(cap_right + CAP_TAP + TAP / 2)
     right = snap(cap_ring + RING)
     stubs["VCB"] = columns["VCB"] = snap(capacitor["left"] + 1.0)
+
+    # The top cell carries the stubs on as risers, 1.0 um clear of each other.
+    ordered = sorted(stubs.items(), key=lambda item: item[1])
+    for (first, low), (second, high) in zip(ordered, ordered[1:]):
+        if high - low < STUB_PITCH - 0.001:
+            raise ValueError(f"the stubs {first} and {second} are {high - low:.2f} um apart")
 
     # NMOS ROW
     n_top = draw_row(cell, nmos, "n", n_bottom, columns, buses)
