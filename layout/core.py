@@ -167,9 +167,11 @@ TERMINALS = {
     "xm3": ("D", "D", "VDD"),
     "xm4": ("X", "D", "VDD"),
     "xm5": ("TAIL", "VBN", "VSS"),
+    "xm5l": ("TAIL", "VBL", "VSS"),
     "xm6": ("OUT", "X", "VDD"),
     "xm6off": ("X", "PDB", "VDD"),
     "xm7": ("OUT", "VBN", "VSS"),
+    "xm7l": ("OUT", "VBL", "VSS"),
     "xm8": ("X", "VBP", "VDD"),
     "xm9": ("X", "VCB", "Y"),
     "xm10": ("Y", "VBS", "VSS"),
@@ -196,10 +198,14 @@ def draw_opamp(layout):
         return island(sizes, TERMINALS, names, start, like)
 
     # floorplan, rows from the bottom
-    sinks = [unit(["xm7"] * fingers("xm7"), "VSS")]
+    # The LP sections sit beside M7 and M5 in their rows: xm7l as whole
+    # fingers in the middle of M7, xm5l, half of M5's finger, in a diffusion
+    # of its own next to M5.
+    half = fingers("xm7") // 2
+    sinks = [unit(["xm7"] * half + ["xm7l"] * fingers("xm7l") + ["xm7"] * (fingers("xm7") - half), "VSS")]
     buffer_sinks = [unit(pattern("ABBA", "xm13", "xm10", fingers("xm10")), "YR")]
     pair = unit(pattern("ABBA", "xm2", "xm1", fingers("xm1")), "X")
-    first_stage = [unit(["xm5"] * fingers("xm5"), "VSS"),
+    first_stage = [unit(["xm5"] * fingers("xm5"), "VSS"), unit(["xm5l"] * fingers("xm5l"), "VSS"),
                    unit([DUMMY], "VSS", like="xm1"), pair, unit([DUMMY], "VSS", like="xm1"),
                    unit(["xm9"] * fingers("xm9"), "Y"), unit(["xm12"] * fingers("xm12"), "YR")]
     mirror = unit([DUMMY] + pattern("AABBBBAA", "xm3", "xm4", fingers("xm3")) + [DUMMY], "VDD")
@@ -207,7 +213,7 @@ def draw_opamp(layout):
     driver = [unit(["xm6"] * fingers("xm6"), "VDD")]
     sources = [unit(pattern("AABBBBAA", "xm8", "xm11", fingers("xm8")), "VDD")]
 
-    rows = [("n", sinks, []), ("n", buffer_sinks, []), ("n", first_stage, [VT_GAP, GAP, GAP, VT_GAP, GAP]),
+    rows = [("n", sinks, []), ("n", buffer_sinks, []), ("n", first_stage, [GAP, VT_GAP, GAP, GAP, VT_GAP, GAP]),
             ("p", loads, [VT_GAP]), ("p", driver, []), ("p", sources, [])]
     inner = max(sum(one["width"] for one in islands) + sum(gaps) for _, islands, gaps in rows)
     right = snap(2 * RING + 2 * MARGIN + inner)
@@ -225,8 +231,9 @@ def draw_opamp(layout):
         "VBS": snap(edge + 5.0),
         "X": snap(pair_centre - 0.8),
         "D": snap(pair_centre + 6.0),
-        "Y": snap(first_stage[4]["left"] + first_stage[4]["width"] / 2),
-        "YR": snap(first_stage[5]["left"] + first_stage[5]["width"] / 2),
+        "VBL": snap(edge + 6.5),
+        "Y": snap(first_stage[5]["left"] + first_stage[5]["width"] / 2),
+        "YR": snap(first_stage[6]["left"] + first_stage[6]["width"] / 2),
     }
 
     # rows and tap rows
@@ -257,7 +264,7 @@ def draw_opamp(layout):
     # ports
     label(cell, "met1.label", right / 2, rails["p"][-1], "VDD")
     label(cell, "met1.label", right / 2, rails["n"][0], "VSS")
-    for net in ("OUT", "Y", "VBN", "VBP", "VBS"):
+    for net in ("OUT", "Y", "VBN", "VBP", "VBS", "VBL"):
         label(cell, "met3.label", columns[net], buses[net][0][0], net)
     for net in ("INP", "INN", "VCB", "PDB"):
         y, x = buses[net][0]
