@@ -19,13 +19,13 @@ PIN = 1.0  # pin shape length at the edge
 # Channel tracks from the bottom. VOUT is lowest, because it drops onto the
 # top plate of Cc, under every track that passes over it. The rest follow
 # the columns that risers and drops share (checked below).
-ORDER = ["VOUT", "Y", "VCB", "PDB", "IBIAS", "VBN", "VBP", "VBS", "INN", "VREF", "PD"]
+ORDER = ["VOUT", "Y", "VCB", "PDB", "IBIAS", "VBN", "VBL", "VBP", "VBS", "INN", "VREF", "PD", "LP"]
 
 # opamp port of each top-level net
-OPAMP = {"VOUT": "OUT", "Y": "Y", "VCB": "VCB", "PDB": "PDB", "VBS": "VBS", "VBN": "VBN", "VBP": "VBP",
+OPAMP = {"VOUT": "OUT", "Y": "Y", "VCB": "VCB", "PDB": "PDB", "VBS": "VBS", "VBN": "VBN", "VBL": "VBL", "VBP": "VBP",
          "INN": "INN", "VREF": "INP"}
-BIAS = ("VCB", "PDB", "VBS", "VBN", "VBP", "PD", "IBIAS")
-LEFT_PINS = ("VREF", "PD", "IBIAS")
+BIAS = ("VCB", "PDB", "VBS", "VBN", "VBL", "VBP", "PD", "LP", "IBIAS")
+LEFT_PINS = ("VREF", "PD", "LP", "IBIAS")
 
 
 # LEAF PORTS
@@ -135,15 +135,20 @@ def draw_top(layout):
     # PLACEMENT
     # The resistor row lies along the bottom, with Cc at its right end. The bias
     # network fills the notch beside Cc, under the NMOS rows of the opamp, whose
-    # right edge is aligned with the row's, so that Y runs short to Cc.
+    # right edge is aligned with the row's, so that Y runs short to Cc. The row
+    # starts far enough right for the notch to hold the bias network.
     # The VDD column runs up the left side, between the ring and the cells.
     column = RING + GAP / 2 + SUPPLY / 2
-    feedback = Placed(top, cells["feedback_network"], 1, column + SUPPLY / 2 + GAP, RING + GAP)
+    start = column + SUPPLY / 2 + GAP
+    turn = db.DTrans(1, False, 0, 0)
+    resistors = cells["feedback_network"]
+    metal3 = db.Region(resistors.begin_shapes_rec(layout.layer(*LAYER["met3"]))).bbox().to_dtype(layout.dbu)
+    notch = metal3.transformed(turn).left - resistors.dbbox().transformed(turn).left
+    feedback = Placed(top, resistors, 1, max(start, start + cells["bias_network"].dbbox().width() + GAP - notch),
+                      RING + GAP)
     row = feedback.extent("tap")
     capacitor = feedback.extent("met3")
-    bias = Placed(top, cells["bias_network"], 0, row.left, row.top + GAP)
-    if bias.box.right + GAP > capacitor.left:
-        raise ValueError(f"bias_network ({bias.box.width():.2f} um wide) does not fit beside Cc")
+    bias = Placed(top, cells["bias_network"], 0, start, row.top + GAP)
     channel = max(bias.box.top, capacitor.top) + GAP
     tracks = {net: snap(channel + index * TRACK) for index, net in enumerate(ORDER)}
     opamp = Placed(top, cells["opamp"], 0, row.right - cells["opamp"].dbbox().width(), tracks[ORDER[-1]] + GAP)
