@@ -13,6 +13,7 @@ foreach {name use direction} {
     VOUT signal output
     IBIAS signal input
     PD signal input
+    LP signal input
 } {
     findlabel $name
     port use $use

@@ -61,7 +61,7 @@ class PinOrder(unittest.TestCase):
     def test_swapped_pins_are_reported(self):
         lines = SYMBOL.read_text().splitlines(keepends=True)
         pins = [index for index, line in enumerate(lines) if line.startswith("B 5 ")]
-        self.assertEqual(len(pins), 7)
+        self.assertEqual(len(pins), 8)
         lines[pins[2]], lines[pins[3]] = lines[pins[3]], lines[pins[2]]
         library = Path(self.folder) / "swapped"
         library.mkdir()
@@ -87,10 +87,10 @@ class PinOrder(unittest.TestCase):
 
     def test_short_instance_line_is_reported(self):
         text = "x1 net_vdd net_vss net_vin net_vref net_vout mahogany_driver\n"
-        self.assertEqual(pin_mismatch(self.subckt, text), [(6, "IBIAS", None), (7, "PD", None)])
+        self.assertEqual(pin_mismatch(self.subckt, text), [(6, "IBIAS", None), (7, "PD", None), (8, "LP", None)])
 
     def test_missing_subckt_line_fails(self):
-        text = "x1 net_vdd net_vss net_vin net_vref net_vout net_ibias net_pd mahogany_driver\n"
+        text = "x1 net_vdd net_vss net_vin net_vref net_vout net_ibias net_pd net_lp mahogany_driver\n"
         with self.assertRaisesRegex(ValueError, "subckt"):
             pin_mismatch(self.subckt.replace(".subckt mahogany_driver", ".subckt driver"), text)
 

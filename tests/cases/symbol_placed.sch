@@ -12,3 +12,4 @@ C {lab_pin.sym} -130 -10 0 0 {name=p4 lab=net_vref}
 C {lab_pin.sym} 130 0 0 1 {name=p5 lab=net_vout}
 C {lab_pin.sym} -130 10 0 0 {name=p6 lab=net_ibias}
 C {lab_pin.sym} -130 30 0 0 {name=p7 lab=net_pd}
+C {lab_pin.sym} -130 50 0 0 {name=p8 lab=net_lp}
