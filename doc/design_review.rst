@@ -180,8 +180,10 @@ beyond the specification were reviewed in the same way (cases 13 to
 signoff/driver.toml``, which now holds the 19 corners, and figures
 called schematic are from the trial runs of doc/failures.rst. Later
 reviews of the low-power mode, the distortion bench and the landing of
-the method's Cc added cases 23 to 32. The low-power mode (cases 22 to
-26) is not built yet and stands in signoff/pending as low_power_mode.
+the method's Cc added cases 23 to 32. Figures of cases 22 to 26 are
+from ``signoff run signoff/driver.toml`` with the low-power rows, on
+the extracted cells, and from doc/failures.rst where they are called
+schematic.
 Figures of cases 27 to 32 are from the runs named in doc/time_step.rst
 and doc/distortion.rst, from ``make switch_op``, and from ``signoff sim
 signoff/driver.toml overload`` at the 19 corners on the extracted cells.
@@ -309,39 +311,64 @@ signoff/driver.toml overload`` at the 19 corners on the extracted cells.
        still take 12.5 uA at 0.4 V out, so Q rises by 6 to 17 % and the
        falling slew drops.
      - medium
-     - Not built yet (low_power_mode in signoff/pending). The plan cuts
-       M7 only to about 36 uA in that mode.
-     - the low-power configuration's rows, when it is built
+     - Two more fingers of M7's unit (M7L, on VBL) keep the sink at
+       35 uA with LP high, near I7/2 + 6.25 uA. A third finger took the
+       supply current at typical to 100.2 uA. Peaking and gain are
+       judged at all three output levels. With LP high the loop is
+       overdamped at every corner (Q of 0.46 to 0.65 from the model
+       bench, no peaking), and half a finger of M5's unit (M5L) keeps
+       the bandwidth at the hot corners above 6 MHz (doc/failures.rst).
+     - peaking_lp, bandwidth_lp, gain_lp and model_agreement_lp in
+       signoff/driver.toml; make lowpower at the 19 corners
    * - 23
      - In the low-power mode the op-amp's white noise rises by about 1.9
        in power, so the output noise is near 340 uVrms at typical and up
        to about 410 uVrms at the hot corners.
      - high
-     - Not built yet (low_power_mode). noise_lp is to be a stretch row
-       at 350 uVrms, with the figure in the datasheet.
-     - noise_lp stretch row, when the mode is built
+     - noise_lp is a stretch row at the specification's 350 uVrms,
+       printed and gating nothing, with its figure in the datasheet. It
+       is missed at ff_hot (363 uVrms) and stands in signoff/pending.
+       The tail section M5L lowered it from 378 uVrms on the schematic.
+     - noise_lp stretch row; make lowpower at the 19 corners
    * - 24
      - The model bench finds M7 by its gate on VBN, so an LP-switched
        section of M7 would be left out and the falling slew read 27 %
        high.
      - medium
-     - Not built yet (low_power_mode). M7 is to be found by its place,
-       every NMOS path from OUT to VSS.
-     - a test of the device finder, when the mode is built
+     - model/characterise.py finds M7 as every NMOS path from OUT to
+       VSS and the tail as every NMOS path from TAIL to VSS, whatever
+       their gates, and the falling slew takes R2's current at 0.4 V out
+       off I7. The bench runs in each mode at its own operating point
+       and prints Q in both. doc/model_slew.rst compares the slew rates
+       once with the settle bench's steps at typical.
+     - tests/test_characterise.py (a sink and a tail split over VBN and
+       VBL, and a netlist with no path that must fail),
+       tests/test_method.py, model_agreement_lp
    * - 25
      - No deck toggles LP with the output held, so the mode change has
        no figure.
      - medium
-     - Not built yet (low_power_mode). A mode-change deck of its own.
-     - mode-change row, when the mode is built
+     - bench/modechange.spice toggles LP by a PWL into the mode and back,
+       each edge followed by 6.5 us, with the track gate closed on 2 pF
+       and the output at 0.4 and at 1.4 V, at a 0.5 ns step only near
+       the edges and over the reference windows. The output returns
+       within 0.5 mV in at most 1.5 us, set by the VCB filter, which
+       moves by 150 to 240 mV between the modes.
+     - mode_change row at eight corners; the modechange tests of
+       tests/test_measure_time.py
    * - 26
      - The M7 section needs a port on second_stage and opamp, which
        changes the context of the cc_bypass patch and the LVS of opamp.
      - medium
-     - Not built yet (low_power_mode). opamp is to be redrawn and the
-       patch remade.
-     - faults of signoff/driver.toml and LVS of signoff/core.toml, when
-       the mode is built
+     - opamp has the port VBL, drawn as a metal3 column, with M7L in
+       the middle of M7's row and M5L beside M5. bias_network draws the
+       second diode beside MB0 in one diffusion with it. The loop
+       bench's amplifier line and the model bench's probe copy take the
+       port, the cc_bypass and top_wire patches were remade, and the
+       pair_width patch applies as it was. The fault lp_switch holds the
+       second diode's switch open, and supply_current_lp catches it.
+     - faults of signoff/driver.toml and signoff/ip.toml, LVS of
+       signoff/core.toml and signoff/ip.toml
    * - 27
      - CI on 2 cores would pass 40 minutes with the LP rows and the
        distortion runs at 19 corners.
@@ -351,8 +378,9 @@ signoff/driver.toml overload`` at the 19 corners on the extracted cells.
        reference window, which takes 45 and 66 % off their CPU time at
        the 19 corners. The overload rows run at 19 corners, the
        distortion rows at the five locked corners and at 19 from make
-       distortion. The LP rows are to run at eight corners in CI when
-       the mode is built.
+       distortion. The LP rows run at eight corners in CI (the five
+       locked corners, ff_1v62_cold_low, ff_1v62_hot_high and
+       ss_1v98_hot_high) and at 19 from make lowpower.
      - doc/time_step.rst, and the CI time in the closing note of each
        landing
    * - 28
