@@ -799,3 +799,25 @@ the output, against a sink of 35 uA, so M7 runs into triode well above
 VSS. The amplifier is still fully overloaded (X at VDD, M6 off), and
 the measure now asks that the clipped output lie at least 50 mV beyond
 the end of the 0.4 to 1.4 V range that it was driven past.
+
+Low-power noise at the hot corners
+----------------------------------
+
+With LP high the output noise is 363 uVrms at ff_hot on the extracted
+cells, against the 350 uVrms of the stretch row noise_lp (signoff run
+signoff/driver.toml, eight corners). At half current the pair keeps
+only part of its gm and the buffer sources keep more of theirs, so the
+noise that they refer to the input rises, while the loop still passes
+most of the 10 MHz band. Each attempt ran on a schematic copy (signoff
+sim signoff/driver.toml noise --schematic --at lp=1, ff_hot and
+ss_1v98_hot_high):
+
+- Three fingers of M7's unit and no tail section: 378.0 and 360.2
+  uVrms.
+- Two fingers of M7's unit: 378.9 and 361.0 uVrms.
+- Two fingers and half a finger of M5's unit on VBL, the built design:
+  364.7 and 350.8 uVrms.
+
+A whole finger of M5's unit gave 350.5 and 340.0 uVrms, but 99.4 uA at
+typical against the 100 uA of supply_current_lp, so it was not taken.
+The miss stays printed in signoff/pending.
