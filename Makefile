@@ -102,13 +102,17 @@ distortion: layout
 	echo "$$python scripts/datasheet_plots.py build/distortion/spec --plot spectrum --run \"$$run\""; \
 	$$python scripts/datasheet_plots.py build/distortion/spec --plot spectrum --run "$$run"
 
-# outside CI: the low-power rows at all 19 corners, extracted, and their tables
+# outside CI: the low-power rows at all 19 corners, extracted, and their tables.
+# --at lp=1 also judges the full-power rows on these runs, and their misses
+# make signoff sim exit with 1, so only a higher status stops here; the
+# table fails on any row that has no value at a corner.
 LOWPOWER_BENCHES = gain ac psrr loop settle supply noise function overload model
 lowpower: layout
-	corners=$$($(PYTHON) scripts/distortion_table.py --corners) && \
+	corners=$$($(PYTHON) scripts/distortion_table.py --corners) || exit 1; \
 	signoff sim signoff/driver.toml $(LOWPOWER_BENCHES) --corner $$corners --at lp=1 -j $(JOBS) \
-		--out build/lowpower/modes && \
-	signoff sim signoff/driver.toml modechange --corner $$corners -j $(JOBS) --out build/lowpower/change
+		--out build/lowpower/modes; [ $$? -le 1 ] || exit 1; \
+	signoff sim signoff/driver.toml modechange --corner $$corners -j $(JOBS) --out build/lowpower/change; \
+		[ $$? -le 1 ] || exit 1
 	$(PYTHON) scripts/lowpower_table.py build/lowpower/modes/spec/values.csv build/lowpower/change/spec/values.csv \
 		--run "make lowpower at commit $$(git rev-parse --short HEAD)" --document doc/low_power.rst
 

@@ -14,12 +14,14 @@ from results_table import TableError, corner_of, limit_text, margin, read_specif
 CONFIGURATION = (ROOT / "signoff" / "driver.limits.toml", ROOT / "signoff" / "driver.toml")
 SUFFIX = "_lp"
 OWN_MODE_ROWS = ("mode_change",)  # toggles LP within its own run
+DISTORTION_ROWS = ("thd_", "hd2_", "hd3_")  # tabled in doc/distortion.rst by make distortion
 BEGIN = ".. BEGIN GENERATED LOW-POWER TABLES"
 END = ".. END GENERATED LOW-POWER TABLES"
 
 
 def low_power_rows(rows):
-    return {name: row for name, row in rows.items() if name.endswith(SUFFIX) or name in OWN_MODE_ROWS}
+    return {name: row for name, row in rows.items()
+            if (name.endswith(SUFFIX) or name in OWN_MODE_ROWS) and not name.startswith(DISTORTION_ROWS)}
 
 
 def read_corner_values(paths, rows, corners):

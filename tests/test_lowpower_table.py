@@ -74,7 +74,9 @@ class Table(unittest.TestCase):
         names = lowpower_table.low_power_rows(specification)
         self.assertIn("bandwidth_lp", names)
         self.assertIn("supply_current_lp", names)
+        self.assertIn("mode_change", names)
         self.assertNotIn("bandwidth", names)
+        self.assertNotIn("thd_500k_lp", names)
 
 
 if __name__ == "__main__":
