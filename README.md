@@ -3,7 +3,9 @@
 mahogany-driver is a fixed-gain inverting ADC driver for a microcontroller's
 SAR input, in SKY130 at 1.8 V. It holds a gain of -2 with a bandwidth of
 13 MHz or more into the 2 pF sample capacitor, and shares its supply pin
-with the CPU's logic. The op-amp is a two-stage CMOS amplifier whose
+with the CPU's logic. A pin LP selects a low-power mode for sampling at
+500 kS/s or less, which draws 98 uA at typical in place of 170 uA and
+keeps 6.7 MHz or more of bandwidth. The op-amp is a two-stage CMOS amplifier whose
 compensation capacitor returns to the first-stage output through a
 common-gate current buffer. It is sized by the closed-loop method of "New
 method to design feedback amplifier employing two-stage CMOS op amp"
@@ -95,7 +97,10 @@ power-down, the overload recovery within 1 us (at most one 1 MS/s
 sample lost) with a stretch row at 300 ns (the next sample good), and
 stretch rows on THD, HD2 and HD3 at 100 and 500 kHz at the five locked
 corners, bounded at -62 dBc, the ideal SNR of a 10-bit converter
-(doc/distortion.rst has all 19 corners). The datasheet (doc/datasheet.rst) gives every figure with
+(doc/distortion.rst has all 19 corners). The rows named _lp are the
+low-power mode's, on the same decks at lp = 1, at the five locked
+corners and three crossings (doc/low_power.rst has all 19), and
+mode_change times the return after an LP edge. The datasheet (doc/datasheet.rst) gives every figure with
 its minimum, typical and maximum over the 19 corners, from the same
 runs.
 
@@ -222,7 +227,7 @@ the script: metal3 risers and drops from the cells' ports, joined on a
 channel of metal4 tracks between the opamp and the cells below it. A
 VSS substrate ring with 2 um of metal1 goes round the cell, VDD runs
 on a metal1 strap over the opamp and a 2 um metal3 column down the left
-side, and the seven ports end on pin shapes at the cell's edges.
+side, and the eight ports end on pin shapes at the cell's edges.
 
 layout/core.py draws opamp and feedback_network and layout/bias.py
 draws bias_network, all with klayout.db over the shared primitives of
@@ -257,7 +262,7 @@ schematic (add xschem/ to XSCHEM_LIBRARY_PATH). Its pins are:
 
 | Pin | Edge | Layer |
 |---|---|---|
-| VREF, PD, IBIAS | left | metal4 |
+| VREF, PD, LP, IBIAS | left | metal4 |
 | VOUT, VIN | right | metal4, metal2 |
 | VDD | top | metal2 |
 | VSS | bottom | metal1 on the substrate ring |
@@ -284,17 +289,21 @@ exit code.
     make lef       # build/lef/mahogany_driver.lef from the top cell's GDS, with Magic
     make model     # the model's self-checking bench in Icarus
     make mismatch  # outside CI: 100 gain samples at ff_hot and ff_1v62_hot_low, 300 offset samples at tt
-    make distortion  # outside CI: the distortion bench at 19 corners, its table and doc/spectrum.png
+    make distortion  # outside CI: the distortion bench at 19 corners in both modes, its tables and doc/spectrum.png
+    make lowpower    # outside CI: the low-power rows and the mode change at 19 corners, doc/low_power.rst
     make switch_op   # outside CI: gds of the VBN switch and gm of MB0 at the 1.62 V cold corners
     make table RUN="..."      # the results tables above, from the last driver and ip runs
     make datasheet RUN="..."  # the datasheet's tables and plots, from the last driver, core and ip runs
 
 `make test` is what CI runs (.ci/run). It runs signoff/core.toml,
 signoff/driver.toml and signoff/ip.toml, and the driver configuration
-plants two faults: cc_bypass (Cc returned straight to X in the schematic and in
-layout/core.py), which must fail the peaking row, and pair_width (the input pair 3 um wide instead of 30 um, in the
+plants three faults: cc_bypass (Cc returned straight to X in the schematic and in
+layout/core.py), which must fail the peaking row, pair_width (the input pair 3 um wide instead of 30 um, in the
 schematic and so in the drawn pair, which layout/core.py sizes from
-it), which must fail the model_bandwidth row. The benches are plain
+it), which must fail the model_bandwidth row, and lp_switch (the
+second reference diode's switch held open in the schematic and in
+layout/bias.py, so that LP does nothing), which must fail
+supply_current_lp. The benches are plain
 ngspice decks in bench/, and bench/fixture.spice holds the package model
 of VDD, the CPU's current pulses and the SAR sample switch. The
 measurement scripts bench/measure_time.py, bench/measure_frequency.py
@@ -305,7 +314,11 @@ transient and times the wake-up at every corner. The overload bench
 (bench/overload.spice) clips the output at each rail for 6 us and times
 the return to mid-scale. The distortion bench (bench/distortion.spice)
 drives a full-swing sine at 100 and 500 kHz, and its reader takes THD
-from one coherent window resampled on a uniform grid. The time-domain
+from one coherent window resampled on a uniform grid. Every deck takes
+`.param lp = 0` and drives the LP pin from it, so the low-power rows
+run the same decks at lp = 1, and the mode-change bench
+(bench/modechange.spice) toggles LP with the output held on the 2 pF
+and times the return. The time-domain
 decks keep their fine time step only where their measures read the
 data (doc/time_step.rst). The mismatch results are in doc/mismatch.rst.
 
@@ -335,8 +348,8 @@ the symbol's test. signoff runs every bench at every corner of its
 configuration and judges each figure. Only a run that ends in SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which `make test` prints. It also lists the
-part that is not built yet (the low-power mode) and the stretch row
-that is printed and missed (overload_recovery_fast). The three configurations ended in SIGNOFF PASS in
+stretch rows that are printed and missed: overload_recovery_fast, and
+with LP high noise_lp and THD and HD2 at ff_hot. The three configurations ended in SIGNOFF PASS in
 the runs of the tables above. `make datasheet` also needs
 matplotlib, which it installs into a venv under build/ when python3
 lacks it (the Debian package python3-matplotlib serves only the system
