@@ -394,6 +394,28 @@ REFERENCE_AGREEMENT = 0.05e-3  # V
 CLIPS = ("high", "low")  # output at VDD (input at VSS), output at VSS
 
 
+def held_reference(time, vout, end, path):
+    """Mean output over the window that ends at END, which must lie in the fine step, as must the window
+    REFERENCE_LEAD earlier."""
+    for stop_at in (end, end - REFERENCE_LEAD):
+        step = largest_step(time, stop_at - SETTLE_STRETCH, stop_at)
+        if step > SETTLE_STEP:
+            raise MeasureError(f"{path}: {step * 1e9:.3g} ns step in the window ending at {stop_at:.6g} s")
+    return average(time, vout, end - SETTLE_STRETCH, end)
+
+
+def reference_settled(time, vout, end, path, after):
+    """The held reference less the window REFERENCE_LEAD earlier, which must agree within REFERENCE_AGREEMENT."""
+    reference = average(time, vout, end - SETTLE_STRETCH, end)
+    earlier = average(time, vout, end - REFERENCE_LEAD - SETTLE_STRETCH, end - REFERENCE_LEAD)
+    if abs(reference - earlier) > REFERENCE_AGREEMENT:
+        raise MeasureError(
+            f"{path}: output still moves {(reference - earlier) * 1e3:.3g} mV in the last "
+            f"{REFERENCE_LEAD * 1e6:.0f} us after {after}, so its reference is not settled"
+        )
+    return reference - earlier
+
+
 def overload_recoveries(table, path):
     """The return from each clip, by the output's rail, with its edge, reference and clipped level."""
     time = column(table, "time", path)
@@ -453,19 +475,10 @@ def overload_recoveries(table, path):
             raise MeasureError(
                 f"{path}: input at {returned:.4g} V after the edge at {return_edge:.6g} s, not at mid-scale"
             )
-        reference = average(time, vout, end - SETTLE_STRETCH, end)
-        earlier = average(time, vout, end - REFERENCE_LEAD - SETTLE_STRETCH, end - REFERENCE_LEAD)
-        for stop_at in (end, end - REFERENCE_LEAD):
-            step = largest_step(time, stop_at - SETTLE_STRETCH, stop_at)
-            if step > SETTLE_STEP:
-                raise MeasureError(f"{path}: {step * 1e9:.3g} ns step in the window ending at {stop_at:.6g} s")
+        reference = held_reference(time, vout, end, path)
         if abs(reference - MID_SCALE) > MID_SCALE_TOLERANCE:
             raise MeasureError(f"{path}: output returns to {reference:.4g} V after the {clip} clip, not to mid-scale")
-        if abs(reference - earlier) > REFERENCE_AGREEMENT:
-            raise MeasureError(
-                f"{path}: output still moves {(reference - earlier) * 1e3:.3g} mV in the last "
-                f"{REFERENCE_LEAD * 1e6:.0f} us after the {clip} clip, so its reference is not settled"
-            )
+        drift = reference_settled(time, vout, end, path, f"the {clip} clip")
 
         # A last exit from the band in the coarse stretch would be timed coarsely.
         recovery = settling_time(time, vout, return_edge, end, reference)
@@ -482,7 +495,7 @@ def overload_recoveries(table, path):
             "end": end,
             "clipped": level,
             "reference": reference,
-            "drift": reference - earlier,
+            "drift": drift,
             "recovery": recovery,
         }
     return recoveries
@@ -539,21 +552,12 @@ def mode_recoveries(table, path, level):
             )
 
         # Reference
-        reference = average(time, vout, end - SETTLE_STRETCH, end)
-        earlier = average(time, vout, end - REFERENCE_LEAD - SETTLE_STRETCH, end - REFERENCE_LEAD)
-        for stop_at in (end, end - REFERENCE_LEAD):
-            step = largest_step(time, stop_at - SETTLE_STRETCH, stop_at)
-            if step > SETTLE_STEP:
-                raise MeasureError(f"{path}: {step * 1e9:.3g} ns step in the window ending at {stop_at:.6g} s")
+        reference = held_reference(time, vout, end, path)
         if abs(reference - MODE_LEVELS[level]) > LEVEL_TOLERANCE:
             raise MeasureError(
                 f"{path}: output holds {reference:.4g} V after the LP {name}, not {MODE_LEVELS[level]:.4g} V"
             )
-        if abs(reference - earlier) > REFERENCE_AGREEMENT:
-            raise MeasureError(
-                f"{path}: output still moves {(reference - earlier) * 1e3:.3g} mV in the last "
-                f"{REFERENCE_LEAD * 1e6:.0f} us after the LP {name}, so its reference is not settled"
-            )
+        reference_settled(time, vout, end, path, f"the LP {name}")
 
         # Recovery and excursion
         # The whole recovery, with its excursion, must lie in the fine step,

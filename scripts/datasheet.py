@@ -18,6 +18,10 @@ TYPICAL = "tt"
 
 NONE = (None, None, False)
 
+DISTORTION = tuple((f"{label}, {tone} kHz", "distortion", f"{name}_{tone}k_db", "dBc", EXTRACTED, (None, -62, True))
+                   for tone in (100, 500)
+                   for name, label in (("thd", "THD (harmonics 2 to 9)"), ("hd2", "HD2"), ("hd3", "HD3")))
+
 # label, bench, figure, unit, netlist, limit (least, most, whether it is our own rather than the specification's)
 FIGURES = (
     ("Closed-loop gain (10 mismatch samples a corner)", "gain", "gain", "V/V", EXTRACTED, (-2.02, -1.98, False)),
@@ -45,12 +49,7 @@ FIGURES = (
      (None, 1000, True)),
     ("Output clipped at VDD, input at VSS", "overload", "vout_clip_high_v", "V", EXTRACTED, NONE),
     ("Output clipped at VSS, input at VDD", "overload", "vout_clip_low_v", "V", EXTRACTED, NONE),
-    ("THD (harmonics 2 to 9), 100 kHz", "distortion", "thd_100k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("HD2, 100 kHz", "distortion", "hd2_100k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("HD3, 100 kHz", "distortion", "hd3_100k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("THD (harmonics 2 to 9), 500 kHz", "distortion", "thd_500k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("HD2, 500 kHz", "distortion", "hd2_500k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("HD3, 500 kHz", "distortion", "hd3_500k_db", "dBc", EXTRACTED, (None, -62, True)),
+    *DISTORTION,
     ("Output, least with the input overdriven", "model", "vout_min_v", "V", EXTRACTED, NONE),
     ("Output, most with the input overdriven", "model", "vout_max_v", "V", EXTRACTED, NONE),
     ("-3 dB bandwidth of the model", "model", "bw_model_mhz", "MHz", MODEL, (8, None, True)),
@@ -76,12 +75,7 @@ FIGURES_LP = (
      (None, 1000, True)),
     ("Overload recovery to 0.5 mV, from the clip at VSS", "overload", "recovery_low_clip_ns", "ns", EXTRACTED,
      (None, 1000, True)),
-    ("THD (harmonics 2 to 9), 100 kHz", "distortion", "thd_100k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("HD2, 100 kHz", "distortion", "hd2_100k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("HD3, 100 kHz", "distortion", "hd3_100k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("THD (harmonics 2 to 9), 500 kHz", "distortion", "thd_500k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("HD2, 500 kHz", "distortion", "hd2_500k_db", "dBc", EXTRACTED, (None, -62, True)),
-    ("HD3, 500 kHz", "distortion", "hd3_500k_db", "dBc", EXTRACTED, (None, -62, True)),
+    *DISTORTION,
     ("Model against transistors, -3 dB bandwidth", "model", "bw_error_pct", "%", MODEL, (None, 10, True)),
     ("Closed-loop Q of the model's fit, 0.9 V out", "model", "q", "", MODEL, NONE),
 )
