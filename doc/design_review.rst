@@ -315,7 +315,7 @@ signoff/driver.toml overload`` at the 19 corners on the extracted cells.
        35 uA with LP high, near I7/2 + 6.25 uA. A third finger took the
        supply current at typical to 100.2 uA. Peaking and gain are
        judged at all three output levels. With LP high the loop is
-       overdamped at every corner (Q of 0.46 to 0.65 from the model
+       overdamped at every corner (Q of 0.49 to 0.67 from the model
        bench, no peaking), and half a finger of M5's unit (M5L) keeps
        the bandwidth at the hot corners above 6 MHz (doc/failures.rst).
      - peaking_lp, bandwidth_lp, gain_lp and model_agreement_lp in
