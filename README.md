@@ -238,8 +238,9 @@ with the runs that gave their figures, are in doc/failures.rst.
 
 The whole IP is one cell, mahogany_driver, drawn by layout/top.py over
 its three leaf cells. The resistor row of feedback_network is turned to
-run along the bottom edge, with Cc at its right end. bias_network sits
-in the notch beside Cc, under the NMOS rows of the opamp across the
+run along the bottom edge, with Cc at its right end, and starts far
+enough right that bias_network fits in the notch beside Cc, under the
+NMOS rows of the opamp across the
 wiring channel, and both cells are unrotated, so the reference diode
 MB0 and the devices that mirror it share their orientation. The wires between the cells are straight metal drawn by
 the script: metal3 risers and drops from the cells' ports, joined on a
@@ -255,7 +256,9 @@ committed). The scripts read the sizes from the netlists, so the drawing
 follows the schematic. The input pair is common-centroid (ABBA) with a
 dummy at each end, the mirror load is interdigitated with dummies, M8
 and M11 are interdigitated in one row and M10 and M13 in another, and
-MB0 and MB1 share one diffusion. The feedback network is one
+the second reference diode MB0L, MB0 and MB1 share one diffusion, in
+that order. The low-power section M7L sits as two fingers in the middle
+of M7's row, and M5L beside M5. The feedback network is one
 common-centroid row of res_high_po_2p85 units (R2 R1 R2 R2 R1 R2) with
 a dummy at each end. Substrate and well taps run around every row.
 
