@@ -346,10 +346,13 @@ data (doc/time_step.rst). The mismatch results are in doc/mismatch.rst.
 
 CI must finish within 30 minutes on a 2-core machine. `.ci/run` on a
 clean clone with an empty HOME, pinned to two cores with `taskset -c
-0,1`, took 14 min 06 s and 26 CPU-minutes (commit 522d4fa). The driver
-run's benches took 695 s of it and its two faults 100 s. The function
-bench is the largest part, because the CPU's 50 MHz pulses on the VDD
-pin must be resolved through its 10 us of sampling.
+0,1`, took 19 min 59 s and 36 CPU-minutes (commit 7aa532c). The driver
+run's benches took 1048 s of it and its three faults 96 s. The
+low-power rows, which run their benches a second time at eight corners,
+and the mode-change bench took it from the 14 min 06 s of commit
+522d4fa. This run was not timed bench by bench. The function bench is
+costly in both modes, because the CPU's 50 MHz pulses on the VDD pin
+must be resolved through its 10 us of sampling.
 
 The model bench is a command, model/characterise.py. At each corner it
 simulates the same netlists as the other benches, reads the operating
