@@ -100,7 +100,8 @@ PINS_END = ".. END GENERATED PINS"
 
 # figures whose least and largest values are printed with their corners
 WITH_CORNERS = ("q",)
-RUN = re.compile(r"^(?P<corner>\w+?)(?P<low_power>_lp_1)?(?:_sample_\d+)?$")
+LOW_POWER = "_lp_1"  # run folder suffix of the runs with LP high
+RUN = re.compile(rf"^(?P<corner>\w+?)(?P<low_power>{LOW_POWER})?(?:_sample_\d+)?$")
 
 
 class DatasheetError(Exception):

@@ -10,10 +10,10 @@ sys.path.insert(0, str(ROOT / "bench"))
 import measure_frequency  # noqa: E402
 import measure_spectrum  # noqa: E402
 import measure_time  # noqa: E402
+from datasheet import LOW_POWER  # noqa: E402
 from waveform import MeasureError, column, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-LOW_POWER = "_lp_1"  # run folder suffix of the runs with LP high, which the plots leave out
 BENCHES = ("ac", "loop", "settle", "function", "overload")
 LEVEL = "0v9"  # output level of the ac and loop curves
 FUNCTION_CORNER = "tt"

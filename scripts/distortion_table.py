@@ -9,12 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import measure_spectrum  # noqa: E402
-from datasheet import simple_table  # noqa: E402
+from datasheet import LOW_POWER, simple_table  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 CONFIGURATION = (ROOT / "signoff" / "driver.limits.toml", ROOT / "signoff" / "driver.toml")
 FIGURES = ("thd", "hd2", "hd3", "floor")
-LOW_POWER = "_lp_1"  # run folder suffix of the runs with LP high
 
 
 def corners(paths=CONFIGURATION):

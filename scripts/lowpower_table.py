@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
-import math
 import sys
 from pathlib import Path
 
@@ -9,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from datasheet import DatasheetError, simple_table, splice  # noqa: E402
-from results_table import TableError, corner_of, limit_text, margin, read_specification  # noqa: E402
+from results_table import TableError, corner_of, limit_text, margin, read_specification, read_values  # noqa: E402
 
 CONFIGURATION = (ROOT / "signoff" / "driver.limits.toml", ROOT / "signoff" / "driver.toml")
 SUFFIX = "_lp"
@@ -24,38 +22,22 @@ def low_power_rows(rows):
             if (name.endswith(SUFFIX) or name in OWN_MODE_ROWS) and not name.startswith(DISTORTION_ROWS)}
 
 
-def read_corner_values(paths, rows, corners):
-    """Worst value of each low-power row at each corner, over its samples, from values.csv files."""
-    found = {name: {} for name in rows}
+def read_corner_values(paths, rows, roles):
+    """Worst value of each low-power row at each corner, over its samples, from values.csv files.
+
+    Every line is read and checked by results_table.read_values against the
+    whole specification, rows and roles as read_specification gives them.
+    """
     for path in paths:
-        try:
-            with open(path, newline="") as handle:
-                lines = list(csv.DictReader(handle))
-        except OSError as error:
-            raise TableError(f"{path}: {error.strerror}") from None
-        if not lines or any(column not in lines[0] for column in ("row", "where", "value", "unit")):
-            raise TableError(f"{path}: no values under the columns row, where, value and unit")
-        for number, line in enumerate(lines, start=2):
-            name = line["row"]
-            if name not in rows:
-                continue
-            row = rows[name]
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise TableError(f"{path}:{number}: value {line['value']!r} of row {name} is not a number") from None
-            if not math.isfinite(value):
-                raise TableError(f"{path}:{number}: value {line['value']!r} of row {name} is not finite")
-            if line["unit"] != row["unit"]:
-                raise TableError(f"{path}:{number}: row {name} is in {line['unit']!r}, not {row['unit']!r}")
-            corner = corner_of(line["where"])
-            if corner not in corners:
-                raise TableError(f"{path}:{number}: corner {corner!r} is in no [[corner]] of the configuration")
-            held = found[name].get(corner)
-            if held is None or margin(row, value) < margin(row, held):
-                found[name][corner] = value
-    for name, by_corner in found.items():
-        if missing := [corner for corner in corners if corner not in by_corner]:
+        read_values(path, rows, roles)
+    found = {}
+    for name, row in low_power_rows(rows).items():
+        by_corner = found[name] = {}
+        for value, where in row["values"] + row["crossings"]:
+            corner = corner_of(where)
+            if corner not in by_corner or margin(row, value) < margin(row, by_corner[corner]):
+                by_corner[corner] = value
+        if missing := [corner for corner in roles if corner not in by_corner]:
             raise TableError(f"row {name} has no value at {', '.join(missing)}")
     return found
 
@@ -92,11 +74,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows, roles = read_specification(CONFIGURATION)
-        rows = low_power_rows(rows)
-        if not rows:
+        if not low_power_rows(rows):
             raise TableError("the configuration has no low-power row")
-        found = read_corner_values(args.values, rows, list(roles))
-        text = tables(rows, found, list(roles), args.run)
+        found = read_corner_values(args.values, rows, roles)
+        text = tables(low_power_rows(rows), found, list(roles), args.run)
         if args.document:
             splice(args.document, text.rstrip("\n"), BEGIN, END)
     except (TableError, DatasheetError) as error:
