@@ -149,6 +149,10 @@ def draw_top(layout):
     row = feedback.extent("tap")
     capacitor = feedback.extent("met3")
     bias = Placed(top, cells["bias_network"], 0, start, row.top + GAP)
+    # The row is placed so that the gap is exact, so half a database unit
+    # absorbs the rounding of the sum.
+    if bias.box.right + GAP > capacitor.left + layout.dbu / 2:
+        raise ValueError(f"bias_network ({bias.box.width():.2f} um wide) does not fit beside Cc")
     channel = max(bias.box.top, capacitor.top) + GAP
     tracks = {net: snap(channel + index * TRACK) for index, net in enumerate(ORDER)}
     opamp = Placed(top, cells["opamp"], 0, row.right - cells["opamp"].dbbox().width(), tracks[ORDER[-1]] + GAP)
