@@ -5,7 +5,7 @@ SAR input, in SKY130 at 1.8 V. It holds a gain of -2 with a bandwidth of
 13 MHz or more into the 2 pF sample capacitor, and shares its supply pin
 with the CPU's logic. A pin LP selects a low-power mode for sampling at
 500 kS/s or less, which draws 98 uA at typical in place of 170 uA and
-keeps 6.7 MHz or more of bandwidth. The op-amp is a two-stage CMOS amplifier whose
+keeps 6.7 MHz or more of bandwidth into 2 pF. The op-amp is a two-stage CMOS amplifier whose
 compensation capacitor returns to the first-stage output through a
 common-gate current buffer. It is sized by the closed-loop method of "New
 method to design feedback amplifier employing two-stage CMOS op amp"
@@ -16,7 +16,7 @@ rises to 1.02 at the fast ones (0.40 dB of peaking on the whole drawn
 IP). The IP is drawn as one cell of 16105 um2, with a LEF abstract and
 an xschem symbol. A
 real-number SystemVerilog model (model/) follows the transistors'
-bandwidth within 10 % at every corner, and doc/datasheet.rst is the
+bandwidth at 0.9 V out within 10 % at every corner, and doc/datasheet.rst is the
 datasheet. The IP has no logic, so it has no OpenROAD flow and no logic
 fault.
 
