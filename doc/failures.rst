@@ -821,3 +821,18 @@ ss_1v98_hot_high):
 A whole finger of M5's unit gave 350.5 and 340.0 uVrms, but 99.4 uA at
 typical against the 100 uA of supply_current_lp, so it was not taken.
 The miss stays printed in signoff/pending.
+
+Tap implant flush with a free end
+---------------------------------
+
+The tap column beside Cc in bias_network starts at 1.49 um, above the
+n-well strip, with no tap row at that end. layout/primitives.py drew a
+tap column's implant only between the column's ends, so there the psdm
+ended flush with the tap, against the kit's 0.125 um enclosure of a tap
+by its implant (psd.5a). It stood at (72.105, 1.49) in bias_network
+and at (79.105, 35.98) in mahogany_driver. signoff's drc check passed
+both cells. tap_column now draws the implant 0.125 um past both ends of
+the column; at an end in a tap row it lies within the row's own
+implant. The drawn cells differ from the old ones only by that
+0.66 by 0.125 um of psdm, and Magic's extraction of mahogany_driver is
+the same, line for line.

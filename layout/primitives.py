@@ -326,9 +326,14 @@ def tap_row(cell, kind, y, left, right):
 
 
 def tap_column(cell, kind, x, rails):
-    """A tap column that joins the tap rows at the heights in rails."""
+    """A tap column that joins the tap rows at the heights in rails.
+
+    Its implant reaches 0.125 um past the tap on all four sides, the kit's
+    least enclosure of a tap by its implant, so that an end that no tap row
+    closes is enclosed too."""
     box(cell, "tap", x - TAP / 2, rails[0], x + TAP / 2, rails[-1])
-    box(cell, "psdm" if kind == "n" else "nsdm", x - TAP / 2 - 0.125, rails[0], x + TAP / 2 + 0.125, rails[-1])
+    box(cell, "psdm" if kind == "n" else "nsdm", x - TAP / 2 - 0.125, rails[0] - 0.125, x + TAP / 2 + 0.125,
+        rails[-1] + 0.125)
     box(cell, "met1", x - RAIL / 2, rails[0], x + RAIL / 2, rails[-1])
     for low, high in zip(rails, rails[1:]):
         cuts(cell, "licon1", x - 0.085, low + 0.45, x + 0.085, high - 0.45)
