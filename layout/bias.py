@@ -4,8 +4,8 @@ import os
 import klayout.db as db
 
 from core import HEAD, resistor_unit, unit_width
-from primitives import (GAP, PAD, RING, SUPPLY_GAP, TAP, box, draw_row, geometry, island, label, place, read_sizes,
-                        snap, tap_column, tap_row, transistors)
+from primitives import (GAP, PAD, RING, SUPPLY_GAP, TAP, box, draw_row, geometry, implant, island, label, place,
+                        read_sizes, snap, tap_column, tap_row, transistors)
 
 # Connections of each device: drain, gate, source
 TERMINALS = {
@@ -170,7 +170,7 @@ def draw_bias_network(layout):
     starts = transistors(cell, capacitor, strips, cap_bottom)
     for (x, _), start in zip(strips, starts):
         box(cell, "met1", x - 0.13, start, x + 0.13, n_top)
-    box(cell, "nsdm", capacitor["left"] - 0.125, cap_bottom - 0.125, cap_right + 0.125, cap_top + 0.125)
+    implant(cell, "nsdm", capacitor["left"], cap_bottom, cap_right, cap_top)
 
     # TAPS
     tap_row(cell, "p", 0.0, 0.0, right)

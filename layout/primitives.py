@@ -64,6 +64,11 @@ def box(cell, layer, left, bottom, right, top):
     cell.shapes(cell.layout().layer(*LAYER[layer])).insert(shape)
 
 
+def implant(cell, layer, left, bottom, right, top):
+    """An implant 0.125 um past a diffusion or tap on all four sides, the kit's least enclosure."""
+    box(cell, layer, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+
+
 def label(cell, layer, x, y, text):
     cell.shapes(cell.layout().layer(*LAYER[layer])).insert(db.DText(text, snap(x), snap(y)))
 
@@ -302,7 +307,7 @@ def draw_row(cell, islands, kind, rail_below, columns, buses, quiet=(), apart=()
     # implants and threshold
     lefts = [one["left"] for one in islands]
     rights = [one["left"] + one["width"] for one in islands]
-    box(cell, "nsdm" if kind == "n" else "psdm", min(lefts) - 0.125, bottom - 0.125, max(rights) + 0.125, top + 0.125)
+    implant(cell, "nsdm" if kind == "n" else "psdm", min(lefts), bottom, max(rights), top)
     groups = []
     for index, one in enumerate(islands):
         if one["model"].endswith("_lvt"):
@@ -318,7 +323,7 @@ def draw_row(cell, islands, kind, rail_below, columns, buses, quiet=(), apart=()
 
 def tap_row(cell, kind, y, left, right):
     box(cell, "tap", left, y - TAP / 2, right, y + TAP / 2)
-    box(cell, "psdm" if kind == "n" else "nsdm", left - 0.125, y - TAP / 2 - 0.125, right + 0.125, y + TAP / 2 + 0.125)
+    implant(cell, "psdm" if kind == "n" else "nsdm", left, y - TAP / 2, right, y + TAP / 2)
     cuts(cell, "licon1", left + 0.12, y - 0.085, right - 0.12, y + 0.085)
     box(cell, "li1", left + 0.04, y - 0.085, right - 0.04, y + 0.085)
     cuts(cell, "mcon", left + 0.1, y - 0.085, right - 0.1, y + 0.085)
@@ -328,12 +333,10 @@ def tap_row(cell, kind, y, left, right):
 def tap_column(cell, kind, x, rails):
     """A tap column that joins the tap rows at the heights in rails.
 
-    Its implant reaches 0.125 um past the tap on all four sides, the kit's
-    least enclosure of a tap by its implant, so that an end that no tap row
-    closes is enclosed too."""
+    Its implant encloses the ends too, as an end that no tap row closes
+    has no other implant around it."""
     box(cell, "tap", x - TAP / 2, rails[0], x + TAP / 2, rails[-1])
-    box(cell, "psdm" if kind == "n" else "nsdm", x - TAP / 2 - 0.125, rails[0] - 0.125, x + TAP / 2 + 0.125,
-        rails[-1] + 0.125)
+    implant(cell, "psdm" if kind == "n" else "nsdm", x - TAP / 2, rails[0], x + TAP / 2, rails[-1])
     box(cell, "met1", x - RAIL / 2, rails[0], x + RAIL / 2, rails[-1])
     for low, high in zip(rails, rails[1:]):
         cuts(cell, "licon1", x - 0.085, low + 0.45, x + 0.085, high - 0.45)

@@ -2,7 +2,7 @@ import os
 
 import klayout.db as db
 
-from primitives import LAYER, box, cuts, label, snap, via_stack
+from primitives import LAYER, box, cuts, implant, label, snap, via_stack
 
 LEAVES = ("opamp", "feedback_network", "bias_network")
 
@@ -121,7 +121,7 @@ def substrate_ring(cell, outer):
         inset = (0.1, 0.165) if index < 2 else (0.165, 0.3)
         cuts(cell, "licon1", strip[0] + inset[0], strip[1] + inset[1], strip[2] - inset[0], strip[3] - inset[1])
         cuts(cell, "mcon", strip[0] + inset[0], strip[1] + inset[1], strip[2] - inset[0], strip[3] - inset[1])
-        box(cell, "psdm", strip[0] - 0.125, strip[1] - 0.125, strip[2] + 0.125, strip[3] + 0.125)
+        implant(cell, "psdm", *strip)
     return inner
 
 

@@ -34,23 +34,25 @@ def draw_column(kind):
 
 
 class TapColumn(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        # kind "n" is a p-tap column in an NMOS row, kind "p" an n-tap column in a PMOS row
+        cls.shapes = {kind: draw_column(kind) for kind in ("n", "p")}
+
     def assert_encloses(self, implant, tap):
         # a tap 0.41 um wide centred on x = 10 from y = 1.49 to 24.79, and its implant 0.125 um past each side
         self.assertEqual([round(value, 3) for value in tap], [9.795, 1.49, 10.205, 24.79])
         self.assertEqual([round(value, 3) for value in implant], [9.67, 1.365, 10.33, 24.915])
 
     def test_p_tap_is_enclosed_by_psdm_at_both_ends(self):
-        shapes = draw_column("n")
-        self.assert_encloses(shapes["psdm"], shapes["tap"])
+        self.assert_encloses(self.shapes["n"]["psdm"], self.shapes["n"]["tap"])
 
     def test_n_tap_is_enclosed_by_nsdm_at_both_ends(self):
-        shapes = draw_column("p")
-        self.assert_encloses(shapes["nsdm"], shapes["tap"])
+        self.assert_encloses(self.shapes["p"]["nsdm"], self.shapes["p"]["tap"])
 
     def test_column_draws_its_own_implant_only(self):
-        self.assertIsNone(draw_column("n")["nsdm"])
-        self.assertIsNone(draw_column("p")["psdm"])
-
+        self.assertIsNone(self.shapes["n"]["nsdm"])
+        self.assertIsNone(self.shapes["p"]["psdm"])
 
 if __name__ == "__main__":
     unittest.main()
